@@ -1,0 +1,60 @@
+# radar_rx build and sign-off
+
+PDK_ROOT ?= /opt/pdk
+SIGNOFF ?= signoff
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := lna squarer integrator comparator bias
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build netlist cosim sequencer test check clean
+
+all: build
+	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
+
+build: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and an in-memory undo store when several start at once
+build/netlist/%.spice: circuits/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(@D) \
+	  --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/circuits' $<
+	@if grep -q 'IS MISSING' $@; then echo "$@: a symbol is missing" >&2; rm -f $@; exit 1; fi
+	$(if $(filter lna,$*),cat circuits/coil.spice >> $@)
+
+# the coils are lumped models outside the drawn core, carried with the LNA
+build/netlist/lna.spice: circuits/coil.spice
+
+# the sequencer as a shared library for d_cosim; vlnggen names its output after the first .v file, so rename it
+RTL := rtl/rx_sequencer_cosim.sv rtl/rx_sequencer.sv
+
+cosim: build/cosim/rx_sequencer.so
+
+build/cosim/rx_sequencer.so: $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(RTL:%=$(CURDIR)/%) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# sequencer bench over every code in Verilator, and the reset test in Icarus; each prints its figures
+sequencer: $(RTL) benches/sequencer/sequencer_tb.sv benches/sequencer/reset_tb.sv
+	rm -rf build/sequencer && mkdir -p build/sequencer
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-PROCASSINIT --top-module sequencer_tb \
+	  -Mdir build/sequencer/verilator benches/sequencer/sequencer_tb.sv rtl/rx_sequencer.sv \
+	  > build/sequencer/verilator.log 2>&1 || { cat build/sequencer/verilator.log; exit 1; }
+	build/sequencer/verilator/Vsequencer_tb
+	iverilog -g2012 -o build/sequencer/reset.vvp benches/sequencer/reset_tb.sv rtl/rx_sequencer.sv
+	vvp -n build/sequencer/reset.vvp
+
+test:
+	tclsh tests/run.tcl
+
+# every configuration is run, and the open items are printed whatever the verdicts
+check: build test
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

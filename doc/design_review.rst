@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by reading and hand calculation, each time by reviewers who saw only
+the requirements and the plan. Each finding below was worked through a concrete case. The table gives the failing
+case, its severity, what changed, and the test or run that covers it. Runs are named by bench (``signoff sim
+signoff/radar_rx.toml BENCH``) and row.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A static transconductor offset of 0.7 mV (a 20 um\ :sup:`2` pair) lands on vint about 32 times over, so silent
+       frames fire against the 15 mV threshold.
+     - blocks detection in mismatch
+     - The transconductor is auto-zeroed in every frame while reset is asserted.
+     - detect with 16 mismatch samples (row detection_mismatch, silent_mv per sample); loops (row loop_stability)
+   * - R2
+     - The early 30 mV pulse was steered into vrst during reset and lifted it by 33 to 72 mV.
+     - blocks gating
+     - Out-of-window current goes to a dump node of its own; vrst feeds only the reset switch and the threshold.
+     - gating at every corner (early_pct, late_pct, vrst_mv)
+   * - R3
+     - The gating pulses fell while reset was closed or after vint was read, so a gate stuck open still passed.
+     - blocks gating (row cannot fail)
+     - Benches use D = 4 and W = 2, and both gating pulses fall between reset release and the read of vint.
+     - gating (early and late figures)
+   * - R4
+     - The conversion spread over corners put 10 mV under the threshold at ss_hot and clipped 30 mV at ff_cold.
+     - blocks square law and detection
+     - LNA gain as a resistor ratio, mobility cancelled with resistor temperature coefficients, spread held to
+       +/-4 dB, 45 mV at 10 mV, 580 mV swing at 1.08 V.
+     - detect and squarelaw at every corner (margin_mv, vint30_mv)
+   * - R5
+     - Supply ramps alone never reach the zero-current state, so start-up passed without its start-up device.
+     - blocks start-up (row cannot fail)
+     - The startup bench also starts at full supply from the zero-current state (.ic with uic).
+     - startup at every corner
+   * - R6
+     - Amplitudes 3 dB apart from 3 mV skip 30 mV.
+     - blocks square law (wrong range)
+     - Eleven amplitudes 2 dB apart from 3.00 to 30.0 mV.
+     - squarelaw (amp_first_mv, amp_last_mv) and the measurement tests
+   * - R7
+     - Codes overflowed the frame, D = 0 released reset before the frame, W = 0 had no gate, a write mid-frame cut the
+       gate, and the reset test counted only unknowns.
+     - product bug
+     - W = w + 1, codes latched once a frame, clamped and flagged, defined reset states, and a reset test that
+       checks values.
+     - sequencer (rows sequencer_bench, sequencer_reset, sequencer_reset_values)
+   * - R8
+     - Noise after the squarer (about 3.4 mV at vint) was left out of the threshold budget.
+     - loses margin
+     - The floor at the weakest corner is the threshold plus 3 sigma of noise plus the pedestal (28 mV).
+     - noise (row integrator_noise) and detect (margin_mv)
+   * - R9
+     - Capture 2 ns after the strobe left about 0.2 ns for the decision and the SR latch.
+     - loses margin
+     - Capture 4 ns after the strobe, bridge delays set to 100 ps.
+     - detect (strobe_to_dout_ps, at ss_cold in the corner run)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - An echo from a chest at 0.5 m returns 3.3 ns after tx, but the earliest gate opened 6 ns after tx, so no code
+       could detect a near target while every bench placed its echo at 10 ns.
+     - blocks the product's range
+     - Auto-zero and reset are released three cycles before tx, D counts from tx and may be 0, and the frame grew
+       from 20 to 24 cycles to keep the auto-zero time.
+     - detect runs with D = 1 and an echo 3.3 ns after tx (rows detection_typical, detection, detection_mismatch)
+   * - S2
+     - The threshold budget left out comparator offset and auto-zero drift. With them, a chip at 2 sigma fires on
+       about 5% of silent frames.
+     - loses margin
+     - The budget counts every term on both sides of the threshold: noise 2.5 mV, drift 1.5 mV and comparator offset
+       1.5 mV (sigma), with a 3 mV pedestal, give 12.9 mV at 3 sigma, inside the 13 mV below the weakest pulse and
+       the 15 mV above the reset level.
+     - noise (row integrator_noise) and offset (row comparator_offset) against these bounds
+   * - S3
+     - W up to 8 integrates the residual offset four times as long as the budgets assume, so silent frames fire.
+     - loses margin
+     - W is 1 or 2 (w = 0 or 1); larger codes are clamped to 2 and flagged.
+     - sequencer (every width code)

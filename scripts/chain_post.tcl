@@ -1,0 +1,56 @@
+# Figures of a chain bench from the table its deck wrote: tclsh scripts/chain_post.tcl detect|squarelaw|gating
+
+source [file join [file dirname [info script]] chain_measure.tcl]
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+lassign $argv bench
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+if {![info exists env(SIGNOFF_VDD)]} {
+    error "SIGNOFF_VDD is not set"
+}
+set vdd $env(SIGNOFF_VDD)
+set table [chain::read_table [file join $folder chain.txt] {time strobe hit_valid hit vint vth vrst tx}]
+
+switch -- $bench {
+    detect {
+        set pulses [concat [lrepeat 8 1] [lrepeat 8 0]]
+        set frames [chain::frames $table $vdd [llength $pulses]]
+        dict for {name value} [chain::detect $frames $pulses] {
+            figure $name $value
+        }
+    }
+    squarelaw {
+        set amplitudes [chain::square_law_amplitudes]
+        set frames [chain::frames $table $vdd [expr {[llength $amplitudes] + 1}]]
+        set outputs {}
+        foreach frame $frames {
+            lappend outputs [dict get $frame over_reset]
+        }
+        figure error_db [chain::square_law $amplitudes [lrange $outputs 1 end] [lindex $outputs 0]]
+        figure vint30_mv [expr {1e3 * [lindex $outputs end]}]
+        figure zero_mv [expr {1e3 * [lindex $outputs 0]}]
+        figure amp_first_mv [expr {1e3 * [lindex $amplitudes 0]}]
+        figure amp_last_mv [expr {1e3 * [lindex $amplitudes end]}]
+    }
+    gating {
+        set frames [chain::frames $table $vdd 4]
+        set outputs {}
+        foreach frame $frames {
+            lappend outputs [dict get $frame over_reset]
+        }
+        dict for {name value} [chain::gating {*}$outputs] {
+            figure $name $value
+        }
+        set first_tx [lindex [chain::rising $table tx [expr {$vdd / 2}]] 0]
+        if {$first_tx eq {}} {
+            error "tx never rose"
+        }
+        figure vrst_mv [expr {1e3 * [chain::excursion $table vrst [expr {$first_tx - 6e-9}]]}]
+    }
+    default {
+        error "unknown bench '$bench'"
+    }
+}
