@@ -37,7 +37,7 @@ xsequencer clk_buf rst_n en delay3 delay2 delay1 delay0 width2 width1 width0 dou
 + tx az rst gate strobe hit hit_valid clamped rx_sequencer_cosim
 
 .control
-save v(rf_in) v(vdd) v(strobe) v(hit_valid) v(hit) v(xchannel.xcore.vint) v(vth) v(vrst) v(tx) v(dout) v(xchannel.strobe_sw) i(vsupply)
+save v(rf_in) v(vdd) v(strobe) v(hit_valid) v(hit) v(xchannel.vint) v(vth) v(vrst) v(tx) v(dout) v(xchannel.strobe_sw) i(vsupply)
 
 * amplitudes are peaks at the LNA input, so the source makes up for the match at 3.7 GHz
 ac lin 1 3.7g 3.7g

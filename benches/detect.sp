@@ -12,8 +12,8 @@ brf rf_emf 0 v = v(scale)*amplitude*(echo(0)+echo(1)+echo(2)+echo(3)+echo(4)+ech
 .include benches/chain.spice
 
 .control
-* peak at rf_in from the first echo's energy, since the time steps miss the carrier's crest
-let rf_squared = v(rf_in)*v(rf_in)
+* peak at rf_in from the first echo's energy above the pin's DC level, since the time steps miss the carrier's crest
+let rf_squared = (v(rf_in) - v(rf_in)[0])*(v(rf_in) - v(rf_in)[0])
 meas tran rf_energy integ rf_squared from=17.06n to=23.06n
 let rfin_peak_mv = 1e3*sqrt(2*rf_energy/1.129e-9)
 echo "rfin_peak_mv = $&rfin_peak_mv"

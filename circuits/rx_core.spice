@@ -6,9 +6,4 @@ xsquarer ap an bp bn sqp sqn ib_sq vdd vss squarer
 xintegrator sqp sqn az az_b rst rst_b gate gate_b vint vrst ib_int vdd vss integrator
 xcomparator vint vth strobe dout dout_b vdd vss comparator
 
-* wire loads until the core is drawn
-xwire_sqp sqp vss cparasitic C=10f
-xwire_sqn sqn vss cparasitic C=10f
-xwire_vint vint vss cparasitic C=5f
-
 .ends rx_core

@@ -43,7 +43,8 @@ First review
    * - R5
      - Supply ramps alone never reach the zero-current state, so start-up passed without its start-up device.
      - blocks start-up (row cannot fail)
-     - The startup bench also starts at full supply from the zero-current state (.ic with uic).
+     - The startup bench also starts at full supply from the zero-current state, held by .ic in the operating
+       point and released by the transient.
      - startup at every corner
    * - R6
      - Amplitudes 3 dB apart from 3 mV skip 30 mV.

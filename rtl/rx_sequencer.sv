@@ -3,6 +3,7 @@
 // and the gate opens D cycles after tx for W cycles. The comparator is strobed three cycles after the gate
 // closes and its decision is captured two cycles later, where reset and auto-zero are asserted again.
 // D and W are latched at the start of each frame; codes that do not fit are clamped and flagged.
+// Every register resets to 0, and the all-zero state is the reset state (auto-zero and reset asserted).
 
 module rx_sequencer (
     input  logic       clk,
@@ -28,6 +29,7 @@ module rx_sequencer (
 
   logic [4:0] cycle;
   logic       running;
+  logic       integrating;
   logic [3:0] delay_held;
   logic [1:0] width_held;
 
@@ -51,29 +53,31 @@ module rx_sequencer (
   assign strobe_cycle  = gate_close + 5'd3;
   assign capture_cycle = gate_close + 5'd5;
 
+  // auto-zero and integrator reset are released together, for the whole of the frame up to capture
+  assign az      = !integrating;
+  assign int_rst = !integrating;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycle      <= 5'(FRAME - 1);
-      running    <= 1'b0;
-      delay_held <= 4'd0;
-      width_held <= 2'd1;
-      clamped    <= 1'b0;
-      tx         <= 1'b0;
-      az         <= 1'b1;
-      int_rst    <= 1'b1;
-      gate       <= 1'b0;
-      strobe     <= 1'b0;
-      hit        <= 1'b0;
-      hit_valid  <= 1'b0;
+      cycle       <= 5'd0;
+      running     <= 1'b0;
+      delay_held  <= 4'd0;
+      width_held  <= 2'd0;
+      clamped     <= 1'b0;
+      tx          <= 1'b0;
+      integrating <= 1'b0;
+      gate        <= 1'b0;
+      strobe      <= 1'b0;
+      hit         <= 1'b0;
+      hit_valid   <= 1'b0;
     end else if (!en) begin
-      cycle     <= 5'(FRAME - 1);
-      running   <= 1'b0;
-      tx        <= 1'b0;
-      az        <= 1'b1;
-      int_rst   <= 1'b1;
-      gate      <= 1'b0;
-      strobe    <= 1'b0;
-      hit_valid <= 1'b0;
+      cycle       <= 5'd0;
+      running     <= 1'b0;
+      tx          <= 1'b0;
+      integrating <= 1'b0;
+      gate        <= 1'b0;
+      strobe      <= 1'b0;
+      hit_valid   <= 1'b0;
     end else begin
       cycle   <= next_cycle;
       running <= 1'b1;
@@ -87,8 +91,7 @@ module rx_sequencer (
       tx        <= next_cycle == 5'(TX_CYCLE);
       gate      <= next_cycle >= gate_open && next_cycle < gate_close;
       strobe    <= next_cycle >= strobe_cycle && next_cycle < capture_cycle;
-      az        <= next_cycle >= capture_cycle;
-      int_rst   <= next_cycle >= capture_cycle;
+      integrating <= next_cycle < capture_cycle;
       hit_valid <= next_cycle == capture_cycle;
       if (next_cycle == capture_cycle) hit <= cmp;
     end

@@ -1,6 +1,8 @@
 // d_cosim wrapper with one input and one output vector, because vlnggen reorders ports.
 // d_cosim lists a vector's bits from the most significant, so the instance reads
-// [clk rst_n en delay3..0 width2..0 cmp] [tx az int_rst gate strobe hit hit_valid clamped].
+// [clk rst_n en delay3..0 width2..0 cmp] [tx az_n int_rst_n gate strobe hit hit_valid clamped].
+// d_cosim reports no output to the DC operating point, where every output reads 0, so az and int_rst leave
+// inverted and are inverted back in ngspice: the operating point then sees them asserted, as in reset.
 
 module rx_sequencer_cosim (
     input  logic [10:0] inputs,
@@ -13,7 +15,7 @@ module rx_sequencer_cosim (
   logic       tx, az, int_rst, gate, strobe, hit, hit_valid, clamped;
 
   assign {clk, rst_n, en, delay, width, cmp} = inputs;
-  assign outputs = {tx, az, int_rst, gate, strobe, hit, hit_valid, clamped};
+  assign outputs = {tx, !az, !int_rst, gate, strobe, hit, hit_valid, clamped};
 
   rx_sequencer sequencer (.*);
 

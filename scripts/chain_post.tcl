@@ -24,9 +24,9 @@ switch -- $bench {
     }
     squarelaw {
         set amplitudes [chain::square_law_amplitudes]
-        set frames [chain::frames $table $vdd [expr {[llength $amplitudes] + 1}]]
+        set frames [chain::frames $table $vdd [expr {[llength $amplitudes] + 2}]]
         set outputs {}
-        foreach frame $frames {
+        foreach frame [lrange $frames 1 end] {
             lappend outputs [dict get $frame over_reset]
         }
         figure error_db [chain::square_law $amplitudes [lrange $outputs 1 end] [lindex $outputs 0]]

@@ -1,0 +1,43 @@
+# Loop gain of the bias's beta multiplier: the loop is opened at the gate of its K device (xmn2), closed again
+# through Tian's voltage and current probes, and the largest magnitude over frequency is printed as loop_gain.
+
+source [file join [file dirname [info script]] .. scripts loop_break.tcl]
+
+foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        error "$name is not set"
+    }
+}
+set stream [open $env(SIGNOFF_NETLIST) r]
+set netlist [read $stream]
+close $stream
+
+set deck [file join $env(SIGNOFF_DIR) bias_loop.sp]
+set stream [open $deck w]
+puts $stream "radar_rx bias loop gain"
+puts $stream ".include $env(SIGNOFF_HEADER)"
+puts $stream [loop_break::open_terminal $netlist bias xmn2 1 ng]
+puts $stream [subst -novariables -nobackslashes {
+vsupply vdd 0 {vdd}
+xbias ib_lna ib_sq ib_int vdd 0 drive load bias_open
+
+* the blocks' input mirrors
+xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+xsquarer_mirror ib_sq ib_sq vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
+xintegrator_mirror ib_int ib_int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+
+* Tian's probes at the break: a series voltage and a shunt current, each driven in turn
+vprobe drive load dc 0 ac 0
+iprobe 0 drive dc 0 ac 0
+
+.control
+[loop_break::tian_control drive]
+meas ac loop_gain max loop_magnitude
+meas ac loop_gain_dc find loop_magnitude at=1k
+.endc
+.end}]
+close $stream
+
+dict for {name value} [loop_break::run $deck {loop_gain loop_gain_dc}] {
+    puts "$name = $value"
+}

@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each note records a design failure met while building the channel, with its cause and the fix.
+Figures come from ``signoff sim`` runs of the schematic at tt unless a note says otherwise.
+
+LNA
+---
+
+Bias mirrors gave too little current
+   Single-finger 1 um bias diodes against the many-finger input devices gave 1.9 mA in the common-gate
+   branch instead of 2.5 mA, because the input device's Vds and source voltage (the DC drop of the input
+   coil) differ from the diode's. The PMOS ratios were set from simulation.
+
+Load resistors came out 17 ohm high
+   Narrow rppd (w = 4 um) carries about 35 uohm.m / w of head resistance at each end. The loads were
+   widened to 8 and 16 um, which also keeps the current density near 0.33 mA/um, and their lengths were
+   set from the simulated resistance.
+
+No headroom at ss_cold
+   With the cascode gates at vdd and cascodes the size of the input devices, the common-gate device kept
+   only 45 mV above its saturation voltage. Cascodes twice the common-gate device and 1.5 times the
+   common-source device raise the margins to 86 mV and 112 mV.
+
+Supply current followed vdd
+   With a fixed 10 uA reference the LNA drew 7.0 to 9.3 mA over the supply range, because the input devices'
+   Vds tracked vdd and the diodes' did not. Replica cascodes over the diodes cut this to 7.5 to 8.6 mA.
+
+Gain falls when hot
+   At a constant reference current the gain drops about 0.9 dB from -10 to 85 C. The bias current must rise
+   about 0.19 %/K (constant gm), which makes the gain a resistor ratio.
+
+Squarer and integrator
+----------------------
+
+Wide single fingers are mis-modelled
+   Kit MOS devices with one finger wider than about 5 um were far off (a 40 um NMOS gave 56% more current,
+   a 24 um PMOS 60% less). Fingers are kept at about 2.5 um or less (ng = W / 2u), and ratioed devices and
+   replicas use identical fingers.
+
+Offset and low output resistance of a plain OTA
+   Short-channel mirrors in a symmetric OTA gave 18 to 50 kohm of output resistance and a 40 mV systematic
+   offset. Wide-swing cascode mirrors removed the offset and raised the output resistance to about 100 kohm
+   mid-range. Near vrst it is still about 45 kohm, which causes the remaining expansion of about 0.5 dB.
+
+Charge still arriving when the gate closed
+   PMOS mirrors of 120 um by 0.3 um held the transconductor's bandwidth to about 350 MHz. Shorter (0.2 um)
+   and narrower devices fixed it.
+
+Pedestal from a vrst buffer
+   A diode-loaded vrst buffer sat 26 mV away from the auto-zero level and gave a 21 mV pedestal. Matched
+   source followers from one replica set both levels, which removed the offset and the buffer's loop.
+
+Steering switches lost charge at 1.08 V
+   1 um steering gates had a high on resistance at mid-rail. They are now 4 um NMOS and 6.5 um PMOS, with the
+   PMOS width setting the balance of injected charge.
+
+Early pulse leaked through the dump node
+   With a 1 pF dump node the early pulse put 6.5% of the in-gate output into the window. A 3 pF dump node
+   brings it to about 2%.
+
+Squarer quad in triode when hot
+   At 85 C the quad's gate bias sat too close to vdd. It was moved about 0.2 V lower.
+
+Phase margin overstated by a near-open switch
+   Breaking the auto-zero loop with a barely conducting switch dropped the pole of the switch resistance and
+   the gate capacitance, and overstated the margin by about 10 degrees. The loops bench closes the loop
+   through a resistor equal to the measured on resistance and uses Tian's injections.
+
+Bias
+----
+
+Zero-current state not reached under uic
+   The first startup bench held the multiplier's gates at the supply and ground with .ic and ran with uic. The
+   kit's MOS charges ignore .ic under uic, so the supply step coupled the PMOS gates down to 0.83 V and the
+   NMOS gates to -0.2 V, and the core started with or without its start-up device. The bench now uses .ic
+   without uic, so the operating point holds the zero-current state and the transient releases it. Without the
+   start-up device the core then stays off until leakage starts it after about 2 us at tt.
+
+Chain
+-----
+
+Operating point failed in every chain bench
+   d_cosim reports no output to the DC operating point, so the sequencer's outputs all read 0 there. With
+   auto-zero and reset released, the transconductor's gates and vint had no DC path, the operating point
+   failed, and ngspice fell back to a transient one from which vrst took three frames to settle (the first
+   two echoes were missed). The sequencer's wrapper now sends az and int_rst inverted and ngspice inverts
+   them back, so the operating point sees them asserted, as in reset. The sequencer's registers also reset
+   to 0, with the all-zero state being the reset state.
+
+Input peak read 13 times too high
+   The energy-based peak at rf_in included the pin's DC level (the drop across the input coil). The bench
+   now takes the DC level off first.

@@ -1,0 +1,68 @@
+# radar_rx
+
+radar_rx is one range-gated energy-detection receiver channel for IHP SG13G2 at 1.2 V. It is the receiver of a
+contactless respiration sensor that watches chest motion within half a metre. A 3.7 GHz echo pulse is amplified by a
+noise-cancelling balun LNA, squared by a MOS Gilbert cell that sees the same differential signal on both ports,
+integrated on a MIM capacitor while a range gate is open, and compared with a threshold one fixed offset above the
+integrator's reset level. A SystemVerilog sequencer clocked at 500 MHz sets the gate. Square-law dynamic range leads
+the datasheet, because breathing echoes swing widely with distance and posture.
+
+```
+               coils (lumped, Q 10)
+ rf_in ─50 Ω─► lna ──rx_p/rx_n──► squarer ──sqp/sqn──► integrator ──vint──► comparator ──dout──► sequencer
+               ▲                   ▲         (AC coupled,  ▲ az, rst, gate   ▲ strobe  ▲ vth        │ tx, az, rst,
+               │                   │          auto-zeroed) │  vrst ──────────┼─────────┘ (bench)    │ gate, strobe
+               └── bias (beta multiplier with start-up): ib_lna, ib_sq, ib_int
+ clk (500 MHz) ─► kit clock buffer ─► sequencer (SystemVerilog, d_cosim in ngspice) ─► kit buffers ─► switches
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands build and check everything:
+
+```
+make          # netlists the schematics, builds the sequencer for d_cosim, runs the detect bench at tt
+make check    # the project's own tests, then signoff run on each configuration in signoff/, then signoff/pending
+```
+
+`make check` is the test command, and it is what CI (`.ci/run`) runs. While designing, one bench runs at one corner
+with `signoff sim signoff/radar_rx.toml BENCH --corner tt` (add `--samples 0` to skip mismatch samples).
+
+The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator,
+Icarus Verilog, xschem, tclsh with tcllib, make and g++, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run`
+ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+list in `signoff/pending`, which CI prints.
+
+## Frame
+
+A frame is 24 clock cycles (48 ns). Auto-zero and integrator reset are released at cycle 0, tx fires at cycle 3,
+and the gate opens D cycles after tx for W cycles. The comparator is strobed three cycles after the gate closes and
+its decision is captured two cycles later, where auto-zero and reset are asserted again. D (0 to 10) and W (1 or 2)
+are latched at cycle 0. Larger codes are clamped and flagged on `clamped`.
+
+| Bench setting | Gate after tx | Echo after tx | Used by |
+|---|---|---|---|
+| D = 1, W = 2 | 2 to 6 ns | 3.3 ns (a chest at 0.5 m) | detect |
+| D = 4, W = 2 | 8 to 12 ns | 10 ns in gate, 5 ns and 15 ns outside | squarelaw, gating, power |
+
+## Cells and files
+
+| Cell | Kind | Ports |
+|---|---|---|
+| lna | xschem | rf_in outp outn ib_lna vdd vss |
+| squarer | xschem | ap an bp bn outp outn ib_sq vdd vss |
+| integrator | xschem | inp inn az az_b rst rst_b gate gate_b vint vrst ib_int vdd vss |
+| comparator | xschem | vinp vinn clk dout dout_b vdd vss |
+| bias | xschem | ib_lna ib_sq ib_int vdd vss |
+| rx_core | SPICE | ap an bp bn az az_b rst rst_b gate gate_b strobe vth vint vrst dout dout_b ib_sq ib_int vdd vss |
+| rx_channel | SPICE, the top level | rf_in vth vrst clk clk_buf az rst gate strobe dout vdd vss |
+| rx_sequencer | SystemVerilog | clk rst_n en delay[3:0] width[2:0] cmp tx az int_rst gate strobe hit hit_valid clamped |
+
+`circuits/` holds the schematics and the SPICE levels, `rtl/` the sequencer and its d_cosim wrapper, `benches/` the
+ngspice decks and the sequencer's benches, `scripts/` the frame measurements (Tcl), `tests/` their tests and the
+planted faults, `signoff/` the configuration, the locked limits and the pending list, and `doc/` the design review
+and the design notes.
