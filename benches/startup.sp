@@ -1,83 +1,93 @@
-radar_rx startup: bias settling after a 100 ns ramp, a 10 us ramp, and from the zero-current state at full supply
+radar_rx bias start-up after supply ramps and from the zero-current state
 
-* Three copies of the bias, each loaded by the blocks that it feeds, start in one transient.
-* Copies fast and slow see their supply ramp up from zero. Copy zero has its supply at full value from the start,
-* with the multiplier's nodes held in the zero-current state, which ramps alone never reach. The state is set by
-* .ic without uic: the operating point holds those nodes, and the transient releases them. Under uic the kit's
-* MOS charges ignore .ic and the gates start wherever the supply step couples them, which starts the core anyway.
+* Three copies of the bias start in one transient, each with the blocks' input mirrors as its load.
+* fast and slow see their supply ramp up from zero in 100 ns and 10 us. zero has its supply at full
+* value from the start with the multiplier held in the zero-current state, which the ramps never reach.
+* That state is set by .ic without uic: the operating point holds the nodes and the transient releases
+* them. With uic the kit's MOS charges ignore .ic and the supply step couples the core on by itself.
 
-.subckt loaded_bias ib_lna ib_lna_pin ib_sq ib_sq_pin ib_int ib_int_pin vdd
-xbias ib_lna_pin ib_sq_pin ib_int_pin vdd 0 bias
-xlna rf_in outp outn ib_lna vdd 0 lna
-rsource rf_in 0 50
-xsquarer outp outn outp outn sqp sqn ib_sq vdd 0 squarer
-xintegrator sqp sqn vdd 0 vdd 0 0 vdd vint vrst ib_int vdd 0 integrator
-xcomparator vint vrst 0 dout dout_b vdd 0 comparator
+.subckt loaded_bias ib_lna lna ib_sq sq ib_int int vdd
+xbias ib_lna ib_sq ib_int vdd 0 bias
+xlna_diode lna lna vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xlna_gates vdd lna vdd vdd sg13_lv_pmos w=52u l=0.5u ng=26
+xsq_diode sq sq vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xsq_gates vdd sq vdd vdd sg13_lv_pmos w=12u l=1u ng=6
+xint_diode int int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xint_gates vdd int vdd vdd sg13_lv_pmos w=104u l=0.5u ng=52
 .ends loaded_bias
 
 vfast vdd_fast 0 pwl(0 0 100n {vdd})
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
 vzero vdd_zero 0 {vdd}
-xfast lna_fast lna_pin_fast sq_fast sq_pin_fast int_fast int_pin_fast vdd_fast loaded_bias
-xslow lna_slow lna_pin_slow sq_slow sq_pin_slow int_slow int_pin_slow vdd_slow loaded_bias
-xzero lna_zero lna_pin_zero sq_zero sq_pin_zero int_zero int_pin_zero vdd_zero loaded_bias
+xfast ib_lna_fast lna_fast ib_sq_fast sq_fast ib_int_fast int_fast vdd_fast loaded_bias
+xslow ib_lna_slow lna_slow ib_sq_slow sq_slow ib_int_slow int_slow vdd_slow loaded_bias
+xzero ib_lna_zero lna_zero ib_sq_zero sq_zero ib_int_zero int_zero vdd_zero loaded_bias
 
-* output currents
-vcurrent_fastlna lna_fast lna_pin_fast 0
-vcurrent_fastsq sq_fast sq_pin_fast 0
-vcurrent_fastint int_fast int_pin_fast 0
-vcurrent_slowlna lna_slow lna_pin_slow 0
-vcurrent_slowsq sq_slow sq_pin_slow 0
-vcurrent_slowint int_slow int_pin_slow 0
-vcurrent_zerolna lna_zero lna_pin_zero 0
-vcurrent_zerosq sq_zero sq_pin_zero 0
-vcurrent_zeroint int_zero int_pin_zero 0
+* output currents, from each mirror into its sink
+vfast_lna lna_fast ib_lna_fast 0
+vfast_sq sq_fast ib_sq_fast 0
+vfast_int int_fast ib_int_fast 0
+vslow_lna lna_slow ib_lna_slow 0
+vslow_sq sq_slow ib_sq_slow 0
+vslow_int int_slow ib_int_slow 0
+vzero_lna lna_zero ib_lna_zero 0
+vzero_sq sq_zero ib_sq_zero 0
+vzero_int int_zero ib_int_zero 0
 
-* zero-current state: PMOS gates at the supply, NMOS gates at ground, input mirrors off
-.ic v(xzero.xbias.pg)={vdd} v(xzero.xbias.ng)=0 v(xzero.xbias.sense)=0
+* zero-current state: pmos gates at the supply, nmos gates and the start-up sense node at ground
+.ic v(xzero.xbias.pg)={vdd} v(xzero.xbias.ng)=0 v(xzero.xbias.nr)=0 v(xzero.xbias.sense)=0
 .ic v(lna_zero)={vdd} v(sq_zero)={vdd} v(int_zero)={vdd}
 
 .control
 tran 2n 16u
 
+* per start, the last time any output is more than 2% from its final current, counted from the
+* moment the supply is up
+let ready = vector(3)
+let ready[1] = 100n
+let ready[2] = 10u
 let settle = 0
 let started = 1
-
-* each start: the last time any output current is 2% away from its final value, after the supply is up
-* (the larger of a and b is written (a + b + |a - b|) / 2, since ngspice's max takes one vector)
-let supply_up = vector(3)
-let supply_up[0] = 100e-9
-let supply_up[1] = 10e-6
-let supply_up[2] = 0
 let index = 0
-foreach copy fast slow zero
-  let copy_settle = 0
+foreach copy zero fast slow
+  let worst = 0
+  let running = 1
   foreach output lna sq int
-    let current = i(vcurrent_$copy$output)
+    let final = 0
+    let current = i(v{$copy}_{$output})
     let final = current[length(current) - 1]
-    if abs(final) < 1u
-      let started = 0
+    if final < 2u
+      let running = 0
     else
       let error = abs(current / final - 1)
-      let last_out = 1
-      meas tran last_out when error=0.02 cross=last
-      let this = last_out - supply_up[index]
-      let copy_settle = (copy_settle + this + abs(copy_settle - this)) / 2
+      let last = 0
+      meas tran last when error=0.02 cross=last
+      let worst = max(worst, last - ready[index])
     end
   end
-  let copy_us = copy_settle * 1e6
-  echo "settle_$copy = $&copy_us"
-  let settle = (settle + copy_settle + abs(settle - copy_settle)) / 2
+  if running
+    let worst_us = max(worst, 0) * 1e6
+    echo "settle_{$copy}_us = $&worst_us"
+    let settle = max(settle, worst_us)
+  else
+    let started = 0
+    echo "copy $copy did not start"
+  end
   let index = index + 1
 end
 
-* a bias that never started gives no value
+* a bias that never starts prints no settle_us
 if started
-  let settle_us = settle * 1e6
-  echo "settle_us = $&settle_us"
-else
-  echo "a bias did not start"
+  echo "settle_us = $&settle"
 end
+
+* the start-up device must be off once the core runs
+let vgs = (v(xzero.xbias.sense) - v(xzero.xbias.ng)) * 1000
+let startup_vgs_mv = vgs[length(vgs) - 1]
+echo "startup_vgs_mv = $&startup_vgs_mv"
+let output = i(vzero_lna) * 1e6
+let ib_lna_ua = output[length(output) - 1]
+echo "ib_lna_ua = $&ib_lna_ua"
 .endc
 
 .end

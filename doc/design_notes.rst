@@ -67,8 +67,39 @@ Phase margin overstated by a near-open switch
    the gate capacitance, and overstated the margin by about 10 degrees. The loops bench closes the loop
    through a resistor equal to the measured on resistance and uses Tian's injections.
 
+Comparator
+----------
+
+Decision depended on the last one
+   A NOR latch on the StrongARM outputs loaded them according to its stored state, which gave more than 5 mV
+   of offset that depended on the previous decision. Equal isolation inverters now feed a NAND latch.
+
+Kickback through the threshold resistor
+   A plain StrongARM with a 10 um\ :sup:`2` pair kicked vinn up by 170 mV through its 1 kohm, against about
+   20 mV on the capacitive vint, which is tens of mV of systematic offset. A preamplifier whose first stage has
+   cascodes gated at ground now sits ahead of the latch, and the kickback is under 1 mV.
+
+Offset of a one-stage preamplifier
+   With one stage (gain about 5) the latch's offset still dominated and sigma was 2.4 mV. The rhigh loads were a
+   poor choice too, since the kit gives rhigh 5 %.um of mismatch against 1.5 %.um for rppd. rppd loads and a
+   second stage (total gain 11) bring sigma to 1.2 mV.
+
+Preamplifier too slow
+   With 28 kohm loads the preamplifier took 11 ns to settle to 99%, and a mismatch sample whose fine ramp started
+   above the trip point failed. 14 kohm loads at 20 uA a side settle in 4.6 ns.
+
+Length mismatch of a short input pair
+   At L = 0.25 um the kit's 2 nm length mismatch made the current mismatch as large as the threshold mismatch.
+   The pair is now 0.5 um long.
+
 Bias
 ----
+
+Core started on leakage alone
+   Without its start-up device and without a capacitor on the NMOS gate line, the core still started on leakage
+   in 5.9 us at tt, too close to the 5 us limit for the start-up device to matter. A 1 pF cmim on that line
+   (which also keeps it quiet) stretches this to 10.8 us at tt, and at ss_cold the core does not start. At ff_hot
+   it still starts on leakage in 0.64 us.
 
 Zero-current state not reached under uic
    The first startup bench held the multiplier's gates at the supply and ground with .ic and ran with uic. The

@@ -101,3 +101,29 @@ Second review
      - loses margin
      - W is 1 or 2 (w = 0 or 1); larger codes are clamped to 2 and flagged.
      - sequencer (every width code)
+
+Changes after the plan
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A plain PMOS-input StrongARM on vint and vth kicked vth up by 170 mV through its 1 kohm at every strobe,
+       which is tens of mV of systematic offset against a 15 mV threshold.
+     - blocks detection
+     - Two preamplifier stages ahead of the StrongARM latch, the first with cascodes gated at ground. Kickback is
+       under 1 mV, the offset sigma 1.2 mV, and the decision at 1 mV overdrive 0.43 ns at tt.
+     - offset (kick_mv, offset_mv, decision_ps) and detect (strobe_to_dout_ps)
+   * - C2
+     - d_cosim gives the DC operating point no outputs, so the chain's operating point saw auto-zero and reset
+       released, failed, and left vrst to settle over the first frames.
+     - blocks detection (first two echoes missed)
+     - The sequencer's d_cosim wrapper sends az and int_rst inverted and ngspice inverts them back.
+     - every chain bench (detect misses, no transient fallback note)

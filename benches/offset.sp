@@ -1,0 +1,87 @@
+radar_rx comparator offset and decision time
+
+.param vcm=0.3 period=8n
+.param vstart=-8m vstop=8m nstrobe=17
+.param mode=0 vtrip=0
+
+vsupply vdd 0 {vdd}
+
+* threshold: vrst plus the offset through 1 kohm
+vthreshold threshold 0 {vcm}
+rthreshold threshold vinn 1k
+
+* integrator output: its integrating capacitor, charged from the ramp source
+vramp ramp 0 pwl(0 {(1-mode)*vstart} {nstrobe*period} {(1-mode)*vstop})
+vstep signal ramp pwl(0 {mode*(vtrip-20m)} 13n {mode*(vtrip-20m)} 13.1n {mode*(vtrip+1m)})
+vcommon signal_in signal {vcm}
+rintegrator signal_in vinp 5k
+cintegrator vinp 0 0.2p
+
+* strobe from a kit buffer, high for 4 ns
+vclock clock_drive 0 pulse(0 {vdd} {period/2} 80p 80p {4n-80p} {period})
+rclock clock_drive clk 200
+
+xdut vinp vinn clk dout dout_b vdd 0 comparator
+
+* sequencer input
+cdout dout 0 5f
+cdout_b dout_b 0 5f
+
+.control
+* coarse ramp, 1 mV per strobe
+tran 10p 140n
+let half = v(vdd)[0] / 2
+set half = $&half
+meas tran tflip when v(dout)=$half rise=1 td=8n
+let tstrobe = 4n + 8n * floor((tflip - 4n) / 8n)
+meas tran coarse find v(ramp) at=$&tstrobe
+let start = coarse - 1.5m
+let stop = coarse + 0.5m
+set start = $&start
+set stop = $&stop
+
+* fine ramp, 0.05 mV per strobe, rising through the coarse trip point
+alterparam vstart=$start
+alterparam vstop=$stop
+alterparam nstrobe=40
+reset
+tran 10p 332n
+meas tran tflip when v(dout)=$half rise=1 td=8n
+let tstrobe = 4n + 8n * floor((tflip - 4n) / 8n)
+let tend = tstrobe + 4n
+meas tran fine find v(ramp) at=$&tstrobe
+let trip = fine - 0.025m
+set trip = $&trip
+let offset = trip * 1000
+echo "offset_mv = $&offset"
+
+* kickback on either input during the deciding strobe
+meas tran vinn_high max v(vinn) from=$&tstrobe to=$&tend
+meas tran vinn_low min v(vinn) from=$&tstrobe to=$&tend
+meas tran vinp_high max v(vinp) from=$&tstrobe to=$&tend
+meas tran vinp_low min v(vinp) from=$&tstrobe to=$&tend
+let kick = max(vinn_high - vinn_low, vinp_high - vinp_low) * 1000
+echo "kick_mv = $&kick"
+
+* one strobe 20 mV below the trip point, then one 1 mV above it
+alterparam mode=1
+alterparam vtrip=$trip
+alterparam period=16n
+reset
+tran 5p 44n
+meas tran tclock when v(clk)=$half rise=2
+meas tran tdecide when v(dout)=$half rise=1 td=16n
+let decision = (tdecide - tclock) * 1e12
+echo "decision_ps = $&decision"
+
+* supply and clock power at one strobe per 48 ns frame
+let psupply = -v(vdd) * i(vsupply)
+let pclock = -v(clock_drive) * i(vclock)
+meas tran idle avg psupply from=34n to=39n
+meas tran esupply integ psupply from=22n to=38n
+meas tran eclock integ pclock from=22n to=38n
+let power = (idle + (esupply - idle * 16n + eclock) / 48n) * 1e6
+echo "power_uw = $&power"
+.endc
+
+.end
