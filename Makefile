@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim sequencer test check clean
+.PHONY: all build netlist cosim sequencer flow test check clean
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -47,6 +47,18 @@ sequencer: $(RTL) benches/sequencer/sequencer_tb.sv benches/sequencer/reset_tb.s
 	build/sequencer/verilator/Vsequencer_tb
 	iverilog -g2012 -o build/sequencer/reset.vvp benches/sequencer/reset_tb.sv rtl/rx_sequencer.sv
 	vvp -n build/sequencer/reset.vvp
+
+# the sequencer through the stock OpenROAD flow, then its slack at both kit corners and the violations left
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+
+flow: rtl/rx_sequencer.sv flow/config.mk flow/constraint.sdc flow/figures.tcl scripts/flow_reports.tcl
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk RADAR_ROOT=$(CURDIR) \
+	  WORK_HOME=$(FLOW_WORK) NUM_CORES=2 > $(FLOW_WORK)/flow.log 2>&1 || { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	RADAR_ROOT=$(CURDIR) WORK_HOME=$(FLOW_WORK) FLOW_HOME=$(FLOW_HOME) \
+	  openroad -exit -no_init flow/figures.tcl > $(FLOW_WORK)/figures.log 2>&1 || { cat $(FLOW_WORK)/figures.log; exit 1; }
+	grep -E '^[a-z_]+ = ' $(FLOW_WORK)/figures.log
 
 test:
 	tclsh tests/run.tcl

@@ -1,5 +1,6 @@
 // Self-checking bench of rx_sequencer: every delay and width code, written at every cycle offset of a frame,
-// against a reference of the frame. A frame uses the codes present at the edge that starts its cycle 0.
+// against a reference of the frame. A frame uses the codes present at the edge that starts the cycle before it,
+// and the first frame starts one cycle after en rises.
 `timescale 1ns/1ps
 
 module sequencer_tb;
@@ -42,6 +43,13 @@ module sequencer_tb;
     return {e_tx, e_gate, e_strobe, e_reset, e_reset, e_valid, e_clamped};
   endfunction
 
+  // the cycle after en rises: still auto-zero and reset, nothing else
+  task automatic idle_cycle(string when);
+    @(posedge clk);
+    #0.5;
+    if (!(az && int_rst && !gate && !strobe && !hit_valid && !tx)) fail($sformatf("outputs in the idle cycle %s", when));
+  endtask
+
   // one frame from its cycle 0, with new codes written at cycle offset 'offset' of it
   task automatic run_frame(int d, int w, int next_d, int next_w, int offset, logic decision);
     logic [6:0] want, got;
@@ -55,6 +63,8 @@ module sequencer_tb;
       @(posedge clk);
       #0.5;
       want = expected(k, d, w);
+      // clamped follows the codes latched at the edge that starts the last cycle, for the next frame
+      if (k == FRAME - 1) want[0] = next_d > 10 || next_w >= 2;
       got = {tx, gate, strobe, az, int_rst, hit_valid, clamped};
       if (got !== want)
         fail($sformatf("d=%0d w=%0d cycle %0d: tx gate strobe az rst valid clamped = %b, want %b", d, w, k, got, want));
@@ -79,12 +89,12 @@ module sequencer_tb;
     if (!(az && int_rst && !gate && !strobe && !hit_valid && !tx)) fail("outputs in reset");
     rst_n = 1'b1;
     en = 1'b1;
+    idle_cycle("after reset");
 
-    // codes are taken at the edge that starts cycle 0
     d = 0;
     w = 0;
     for (int code = 0; code < 128; code++) begin
-      for (int offset = 1; offset < FRAME; offset += 2) begin
+      for (int offset = 1; offset < FRAME; offset++) begin
         run_frame(d, w, code % 16, code / 16, offset, 1'((code + offset) % 2));
         d = code % 16;
         w = code / 16;
@@ -100,6 +110,7 @@ module sequencer_tb;
       #0.5;
       if (!(az && int_rst && !gate && !strobe && !hit_valid && !tx)) fail($sformatf("outputs after en fell at cycle %0d", stop));
       en = 1'b1;
+      idle_cycle($sformatf("after en rose at cycle %0d", stop));
       run_frame(d, w, d, w, 1, 1'b1);
     end
 
