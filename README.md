@@ -33,7 +33,8 @@ make check    # the project's own tests, then signoff run on each configuration 
 with `signoff sim signoff/radar_rx.toml BENCH --corner tt` (add `--samples 0` to skip mismatch samples).
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, xschem, tclsh with tcllib, make and g++, and the IHP SG13G2 kit under `PDK_ROOT`. `signoff run`
+Icarus Verilog, xschem, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh with tcllib, make and g++, and
+the IHP SG13G2 kit under `PDK_ROOT`. `signoff run`
 ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list in `signoff/pending`, which CI prints.
 
@@ -42,7 +43,9 @@ list in `signoff/pending`, which CI prints.
 A frame is 24 clock cycles (48 ns). Auto-zero and integrator reset are released at cycle 0, tx fires at cycle 3,
 and the gate opens D cycles after tx for W cycles. The comparator is strobed three cycles after the gate closes and
 its decision is captured two cycles later, where auto-zero and reset are asserted again. D (0 to 10) and W (1 or 2)
-are latched at cycle 0. Larger codes are clamped and flagged on `clamped`.
+are latched in the last cycle of the previous frame, so a code written during a frame takes effect in the next one.
+Larger codes are clamped and flagged on `clamped`. The first frame starts one cycle after `en` rises, and while
+`rst_n` or `en` is low, auto-zero and reset are asserted and gate, strobe and `hit_valid` are low.
 
 | Bench setting | Gate after tx | Echo after tx | Used by |
 |---|---|---|---|
@@ -63,6 +66,6 @@ are latched at cycle 0. Larger codes are clamped and flagged on `clamped`.
 | rx_sequencer | SystemVerilog | clk rst_n en delay[3:0] width[2:0] cmp tx az int_rst gate strobe hit hit_valid clamped |
 
 `circuits/` holds the schematics and the SPICE levels, `rtl/` the sequencer and its d_cosim wrapper, `benches/` the
-ngspice decks and the sequencer's benches, `scripts/` the frame measurements (Tcl), `tests/` their tests and the
-planted faults, `signoff/` the configuration, the locked limits and the pending list, and `doc/` the design review
-and the design notes.
+ngspice decks and the sequencer's benches, `flow/` the sequencer's configuration for the stock OpenROAD flow,
+`scripts/` the measurements (Tcl), `tests/` their tests and the planted faults, `signoff/` the configuration, the
+locked limits and the pending list, and `doc/` the design review and the design notes.
