@@ -5,7 +5,8 @@ radar_rx phase margin of the transconductor's auto-zero loop
 * loop again outside the cell through a resistor equal to its on resistance, measured first
 * at this corner, and give the reference switch on the other gate the same stand-in.
 * Tian's two injections at the output end of that path keep the loading on both sides.
-* vrst and vaz come from source followers and the squarer has no loop, so this is the only one.
+* vrst comes from a source follower and vaz from vrst through a resistor, and the squarer has no loop, so this is
+* the only one.
 
 vsupply vdd 0 {vdd}
 

@@ -48,6 +48,10 @@ xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
 rhold_gl xcore.xintegrator.o xcore.xintegrator.gl 1meg noisy=0
 rhold_gr xcore.xintegrator.vaz xcore.xintegrator.gr 1meg noisy=0
 
+* With the gates held only through 1 Mohm the operating point fails at ss_cold and ngspice falls
+* back to a transient one. A 1 Tohm shunt on every node lets it converge and changes no figure.
+.option rshunt=1e12
+
 .control
 noise v(vint) vlna lin 5000 1meg 20g
 setplot noise1

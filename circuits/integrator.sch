@@ -45,10 +45,10 @@ C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=vb}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l19 lab=vr}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l20 lab=vss}
 T {replica of the followers, same density} 1480 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R1 w=0.5u l=63u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R1 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l21 lab=vr}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l22 lab=vss}
-T {33k, vr near 0.33 V} 1840 -80 0 0 0.2 0.2 {}
+T {42k, vr near 0.39 V for the output cascodes at ss_cold} 1840 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=M13 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 30 0 0 {name=l23 lab=vn}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l24 lab=ib_int}
@@ -74,17 +74,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 300 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m
 C {devices/lab_pin.sym} 720 270 0 0 {name=l39 lab=vrst}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l40 lab=vss}
 T {2 pF holds vrst through the reset} 760 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 300 0 0 {name=M14 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1100 270 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1060 300 0 0 {name=l42 lab=vb}
-C {devices/lab_pin.sym} 1100 330 0 0 {name=l43 lab=vaz}
-C {devices/lab_pin.sym} 1100 300 0 0 {name=l44 lab=vss}
-T {vaz follower, a quarter of M18} 1120 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 300 0 0 {name=M15 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 270 0 0 {name=l45 lab=vaz}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l46 lab=vn}
-C {devices/lab_pin.sym} 1460 330 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 1460 300 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/rppd.sym} 1080 300 0 0 {name=R3 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1080 270 0 0 {name=l41 lab=vrst}
+C {devices/lab_pin.sym} 1080 330 0 0 {name=l43 lab=vaz}
+T {vaz is vrst filtered, so follower mismatch never reaches the output level} 1120 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 270 0 0 {name=l49 lab=vaz}
 C {devices/lab_pin.sym} 1800 330 0 0 {name=l50 lab=vss}
@@ -93,12 +86,12 @@ C {devices/lab_pin.sym} 2180 330 0 0 {name=l51 lab=vcn}
 C {devices/lab_pin.sym} 2140 300 0 0 {name=l52 lab=ib_int}
 C {devices/lab_pin.sym} 2180 270 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 300 0 0 {name=M21 l=2.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 300 0 0 {name=M21 l=5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 270 0 0 {name=l55 lab=vcn}
 C {devices/lab_pin.sym} 2500 300 0 0 {name=l56 lab=vcn}
 C {devices/lab_pin.sym} 2540 330 0 0 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 2540 300 0 0 {name=l58 lab=vss}
-T {cascode gate, nc near 0.15 V} 2560 220 0 0 0.2 0.2 {}
+T {cascode gate, nc near 0.2 V keeps the mirrors saturated} 2560 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M22 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l59 lab=vcp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l60 lab=vn}
@@ -128,17 +121,17 @@ C {devices/lab_pin.sym} 1820 630 0 0 {name=l75 lab=dr}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l76 lab=gr}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l77 lab=s2}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l78 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 2160 600 0 0 {name=R2 w=2u l=0.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2160 600 0 0 {name=R2 w=8u l=2.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2160 570 0 0 {name=l79 lab=s1}
 C {devices/lab_pin.sym} 2160 630 0 0 {name=l80 lab=s2}
-T {rhigh degeneration, linear to +/-90 mV, its -2300 ppm/K raises Gm when hot} 2200 520 0 0 0.2 0.2 {}
+T {rhigh degeneration, linear to +/-90 mV, its -2300 ppm/K raises Gm when hot, large for matching} 2200 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 600 0 0 {name=M35 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 570 0 0 {name=l81 lab=dl}
 C {devices/lab_pin.sym} 2500 600 0 0 {name=l82 lab=vcn}
 C {devices/lab_pin.sym} 2540 630 0 0 {name=l83 lab=nl}
 C {devices/lab_pin.sym} 2540 600 0 0 {name=l84 lab=vss}
-T {wide-swing cascode mirrors, 1:1, low Vdsat for swing} 2560 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M3 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide-swing cascode mirrors, long for matching and low noise} 2560 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M3 l=0.8u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l85 lab=nl}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l86 lab=dl}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l87 lab=vss}
@@ -148,12 +141,12 @@ C {devices/lab_pin.sym} 380 870 0 0 {name=l89 lab=dr}
 C {devices/lab_pin.sym} 340 900 0 0 {name=l90 lab=vcn}
 C {devices/lab_pin.sym} 380 930 0 0 {name=l91 lab=nr}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M4 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M4 l=0.8u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 870 0 0 {name=l93 lab=nr}
 C {devices/lab_pin.sym} 700 900 0 0 {name=l94 lab=dr}
 C {devices/lab_pin.sym} 740 930 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 740 900 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 900 0 0 {name=M5 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 900 0 0 {name=M5 l=0.8u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 870 0 0 {name=l97 lab=nm}
 C {devices/lab_pin.sym} 1060 900 0 0 {name=l98 lab=dl}
 C {devices/lab_pin.sym} 1100 930 0 0 {name=l99 lab=vss}
@@ -163,7 +156,8 @@ C {devices/lab_pin.sym} 1460 870 0 0 {name=l101 lab=pm}
 C {devices/lab_pin.sym} 1420 900 0 0 {name=l102 lab=vcn}
 C {devices/lab_pin.sym} 1460 930 0 0 {name=l103 lab=nm}
 C {devices/lab_pin.sym} 1460 900 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=M8 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2% wider than M5, trims the offset from the unequal cascode drains} 1840 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=M8 l=0.8u w=32.75u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 0 {name=l105 lab=nc}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l106 lab=dr}
 C {devices/lab_pin.sym} 1820 930 0 0 {name=l107 lab=vss}
@@ -232,12 +226,12 @@ C {devices/lab_pin.sym} 380 1470 0 0 {name=l153 lab=vint}
 C {devices/lab_pin.sym} 340 1500 0 0 {name=l154 lab=gate}
 C {devices/lab_pin.sym} 380 1530 0 0 {name=l155 lab=o}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=M32 l=0.13u w=6.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1500 0 0 {name=M32 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1530 0 0 {name=l157 lab=vint}
 C {devices/lab_pin.sym} 700 1500 0 0 {name=l158 lab=gate_b}
 C {devices/lab_pin.sym} 740 1470 0 0 {name=l159 lab=o}
 C {devices/lab_pin.sym} 740 1500 0 0 {name=l160 lab=vdd}
-T {wider PMOS cancels the injection at vint} 760 1420 0 0 0.2 0.2 {}
+T {PMOS sized for the net injection at vint} 760 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 1500 0 0 {name=C5 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1470 0 0 {name=l161 lab=dump}
 C {devices/lab_pin.sym} 1080 1530 0 0 {name=l162 lab=vss}

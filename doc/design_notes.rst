@@ -67,6 +67,30 @@ Phase margin overstated by a near-open switch
    the gate capacitance, and overstated the margin by about 10 degrees. The loops bench closes the loop
    through a resistor equal to the measured on resistance and uses Tian's injections.
 
+Pedestal followed the auto-zeroed output level
+   A silent frame left vint 4.2 to 10.1 mV above vrst. The gate opens onto the transconductor's output, and its
+   finite output resistance pulls vint toward the auto-zeroed output level during the window. That level came from
+   a separate follower whose mismatch (4.7 mV sigma) and systematic offset it carried. The auto-zero level is now
+   vrst through 5 kohm of rppd and the existing 1 pF, and one mirror device is 2% wider than its twin to trim the
+   offset left by their unequal drain voltages. The pedestal is now -0.3 to 1.6 mV over the corners and its spread
+   over 16 mismatch samples 1.4 mV sigma (from 2.8).
+
+Mirrors in triode at ss_cold
+   The NMOS mirrors' cascode node sat at 0.06 to 0.09 V and vrst at 0.235 V at ss_cold, so the systematic offset
+   rose to 8 to 11 mV and vint drifted 13 mV through the window. A 5 um cascode-bias diode and a longer vrst
+   resistor raise vrst to 0.39 V at tt (0.29 to 0.53 V over the corners).
+
+NMOS mirrors dominated the transconductor's offset
+   The 48 um by 0.3 um mirrors had about twice the gm of the degenerated input pair, so their threshold mismatch was
+   multiplied. 32 um by 0.8 um mirrors halve the output offset's spread and also lower their noise.
+
+Injection when the gate closes
+   The 6.5 um PMOS steering device overcompensated and put +8.8 mV on vint at tt. It is now 4 um.
+
+Noise bench fell back to a transient operating point
+   With the transconductor's gates held only through 1 Mohm, gmin and source stepping failed at ss_cold. A 1 Tohm
+   shunt on every node (rshunt) lets the operating point converge and leaves the figure unchanged to 0.01 uV.
+
 Comparator
 ----------
 

@@ -127,3 +127,11 @@ Changes after the plan
      - blocks detection (first two echoes missed)
      - The sequencer's d_cosim wrapper sends az and int_rst inverted and ngspice inverts them back.
      - every chain bench (detect misses, no transient fallback note)
+   * - C3
+     - The pedestal in a silent frame reached 10.1 mV at ss_cold, and its mismatch spread was 2.8 mV sigma, against
+       3 mV and 1.5 mV in the threshold budget. Both followed the auto-zeroed output level, which came from a
+       follower of its own.
+     - loses margin
+     - The auto-zero level is taken from vrst through a resistor, and the mirrors are longer. vrst rises to 0.29 to
+       0.53 V over the corners (the plan had 0.25 to 0.35 V), which the swing at the strongest corner still holds.
+     - detect (rows pedestal_budget and drift_budget, silent_mv per sample)
