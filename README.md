@@ -18,7 +18,39 @@ the datasheet, because breathing echoes swing widely with distance and posture.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/radar_rx.toml` on commit a8f8c61 (the design as
+committed here), simulating the schematics of the five leaf cells, the kit's standard cells and the sequencer through
+d_cosim at the five corners (tt 1.2 V 27 C, ss_cold 1.08 V -10 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -10 C,
+ff_hot 1.32 V 85 C). No layout is drawn yet, and no figure comes from an extracted netlist or from a model. The worst
+value over the corners is given, with where it fell.
+
+| Figure | Specification | Result | Where | Netlist |
+|---|---|---|---|---|
+| Detection errors, 8 echo frames of 10 mV then 8 silent frames | 0 | 0 at every corner and in 16 mismatch samples | all | schematic |
+| Least margin of vint over the threshold with a 10 mV echo | | 8.1 mV (24.9 mV at tt) | ss_cold | schematic |
+| Square-law error, 3 to 30 mV, slope-2 fit | at most 1.5 dB | 0.50 dB (0.21 dB at tt) | ff_cold | schematic |
+| Integrated output at 30 mV, vint - vrst | | 188 to 524 mV (359 mV at tt) | ss_cold, ff_cold | schematic |
+| Gating leak, echo 3 ns outside the window | below 10% | 3.1% (0.4% at tt) | ss_hot | schematic |
+| S11, 3.1 to 4.8 GHz | at most -9 dB | -14.3 dB | ff_hot | schematic |
+| Gain, LNA input to squarer input | 12 to 17 dB | 12.3 to 14.9 dB (13.9 to 14.2 dB at tt) | ss_cold, ff_cold | schematic |
+| Noise figure at 4 GHz (stretch) | at most 4.5 dB | 4.12 dB (3.48 dB at tt) | ss_hot | schematic |
+| Supply power, gate open | at most 20 mW at tt | 10.9 mW | tt | schematic |
+| Bias settling, ramps and zero-current start | at most 5 us | 0.19 us | ss_hot | schematic |
+| Bias loop gain, largest over frequency | at most 0.8 | 0.50 | ss_hot | schematic |
+| Auto-zero loop phase margin | at least 60 deg | 76.5 deg | ff_hot | schematic |
+| Integrated-output noise, estimate from .noise | quoted | 3.84 mV at tt, 2.70 to 4.33 mV | ff_hot | schematic |
+| Comparator offset, untrimmed, 30 mismatch samples | quoted | 1.21 mV sigma | tt | schematic |
+| Silent-frame pedestal, vint - vrst | within 3 mV (project budget) | 1.62 mV | ss_cold | schematic |
+| Pedestal spread over 16 mismatch samples | at most 1.5 mV sigma (project budget) | 1.42 mV | tt | schematic |
+| Integrated-output noise | at most 2.5 mV (project budget) | missed, 4.33 mV | ff_hot | schematic |
+| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | RTL |
+| Sequencer worst setup and hold slack, 5% derate | at least 0 ns | 0.16 ns (slow), 0.13 ns (fast hold) | | routed netlist |
+| Routing and antenna violations | 0 | 0 | | routed netlist |
+| Model against transistors, and square law on the model | at most 1 dB, 1.5 dB | not built yet | | |
+
+The pending list, `signoff/pending`, names what is not met or not built and why. One detect run (16 frames) at tt
+took about 160 s on one core while the other corners ran beside it, and one 48 ns frame of the whole chain costs
+about 6.5 s.
 
 ## Use
 
