@@ -1,7 +1,8 @@
 # Loop gain of the bias's beta multiplier: the loop is opened at the gate of its K device (xmn2), closed again
 # through Tian's voltage and current probes, and the largest magnitude over frequency is printed as loop_gain.
 
-source [file join [file dirname [info script]] .. scripts loop_break.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts loop_break.tcl]
 
 foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -17,7 +18,7 @@ set stream [open $deck w]
 puts $stream "radar_rx bias loop gain"
 puts $stream ".include $env(SIGNOFF_HEADER)"
 puts $stream [loop_break::open_terminal $netlist bias xmn2 1 ng]
-puts $stream [subst -novariables -nobackslashes {
+puts $stream [subst -nobackslashes {
 vsupply vdd 0 {vdd}
 xbias ib_lna ib_sq ib_int vdd 0 drive load bias_open
 
@@ -31,7 +32,14 @@ vprobe drive load dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 
 .control
-[loop_break::tian_control drive]
+set tian_drive = drive
+set tian_from = 1k
+set tian_to = 20g
+.endc
+
+.include [file join $root benches tian.spice]
+
+.control
 meas ac loop_gain max loop_magnitude
 meas ac loop_gain_dc find loop_magnitude at=1k
 .endc

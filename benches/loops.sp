@@ -4,7 +4,7 @@ radar_rx phase margin of the transconductor's auto-zero loop
 * auto-zero switch to its inverting gate (xintegrator.gl). We open that switch and close the
 * loop again outside the cell through a resistor equal to its on resistance, measured first
 * at this corner, and give the reference switch on the other gate the same stand-in.
-* Tian's two injections at the output end of that path keep the loading on both sides.
+* Tian's two injections at the output end of that path (benches/tian.spice) keep the loading on both sides.
 * vrst comes from a source follower and vaz from vrst through a resistor, and the squarer has no loop, so this is
 * the only one.
 
@@ -60,21 +60,17 @@ alter rswitch = $ron_value
 alter rswitch_ref = $ron_value
 alter vaz dc = 0
 
-* Tian: a voltage injection, then a current injection
-alter vprobe ac = 1
-ac dec 40 1meg 20g
-let v1 = v(xintegrator.o)
-let i1 = i(vprobe)
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 40 1meg 20g
-let v2 = v(xintegrator.o)
-let i2 = i(vprobe)
-let loop = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
-let loop_mag = mag(loop)
+set tian_drive = xintegrator.o
+set tian_from = 1meg
+set tian_to = 20g
+.endc
+
+.include benches/tian.spice
+
+.control
 let loop_phase = 180 / pi * cph(loop)
-meas ac loop_low find loop_mag at=1meg
-meas ac crossover when loop_mag=1 fall=1
+meas ac loop_low find loop_magnitude at=1meg
+meas ac crossover when loop_magnitude=1 fall=1
 meas ac crossover_phase find loop_phase at=crossover
 let az_margin_deg = 180 + crossover_phase
 let phase_margin_deg = az_margin_deg

@@ -1,5 +1,6 @@
 # Loop gain of a feedback loop: the loop is opened inside a subcircuit, where one device's terminal leaves its net
-# for a new port and the net that drove it becomes a port too, and closed again through Tian's probes.
+# for a new port and the net that drove it becomes a port too, and closed again through Tian's probes
+# (benches/tian.spice).
 
 namespace eval loop_break {}
 
@@ -51,22 +52,6 @@ proc loop_break::open_terminal {netlist name device index net} {
     set header [join [concat [list .subckt ${name}_open] [lrange $words 2 end] [list $net loop_load]] " "]
     set body [lreplace $body end end ".ends ${name}_open"]
     return [join [concat [list $header] $body] "\n"]
-}
-
-# ngspice control lines for Tian's method: the probes vprobe (series, from the driving net to the load) and
-# iprobe (shunt, into the driving net) are driven in turn, and the vectors loop and loop_magnitude are left
-proc loop_break::tian_control {drive {from 1k} {to 20g}} {
-    return [string map [list DRIVE $drive FROM $from TO $to] {alter vprobe ac = 1
-ac dec 40 FROM TO
-let v1 = v(DRIVE)
-let i1 = i(vprobe)
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 40 FROM TO
-let v2 = v(DRIVE)
-let i2 = i(vprobe)
-let loop = -1 / (1 - 1 / (2 * (ac1.i1 * v2 - ac1.v1 * i2) + ac1.v1 + i2))
-let loop_magnitude = mag(loop)}]
 }
 
 # runs a deck and returns the values of the named measures, failing on any ngspice error

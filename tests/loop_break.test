@@ -54,7 +54,8 @@ proc ideal_loop {sign} {
     }
     set stream [open $deck w]
     puts $stream $circuit
-    puts $stream ".control\n[loop_break::tian_control drive 1k 100meg]"
+    puts $stream ".control\nset tian_drive = drive\nset tian_from = 1k\nset tian_to = 100meg\n.endc"
+    puts $stream ".include [file join $here .. benches tian.spice]\n.control"
     puts $stream "meas ac gain_dc find loop_magnitude at=1k\nmeas ac gain_pole find loop_magnitude at=1.5915meg"
     puts $stream "meas ac gain_max max loop_magnitude\n.endc\n.end"
     close $stream
