@@ -132,6 +132,16 @@ Zero-current state not reached under uic
    without uic, so the operating point holds the zero-current state and the transient releases it. Without the
    start-up device the core then stays off until leakage starts it after about 2 us at tt.
 
+Sequencer
+---------
+
+Setup missed at the slow corner
+   Decoding the gate, strobe and capture cycles from the codes as they arrived, through the clamp and two adders,
+   left 0.99 ns of negative setup slack at the kit's slow corner (1.08 V, 125 C) with the 5% derate. The codes are
+   now latched, with their event cycles, in the cycle before each frame, and the frame counter runs one cycle ahead,
+   so every output decodes from registers. The worst setup slack is now +0.16 ns (slow) and the worst hold slack
+   +0.13 ns (fast). A side effect is one idle cycle after en rises, before the first frame.
+
 Chain
 -----
 
