@@ -53,7 +53,6 @@ foreach copy zero fast slow
   let worst = 0
   let running = 1
   foreach output lna sq int
-    let final = 0
     let current = i(v{$copy}_{$output})
     let final = current[length(current) - 1]
     if final < 2u

@@ -27,6 +27,8 @@ puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]
 puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold]]
 
 set route [flow_reports::read_log [file join $logs 5_2_route.log]]
-puts "route_violations = [flow_reports::route_violations $route]"
-puts "antenna_violations = [flow_reports::antenna_violations $route]"
-puts "violations = [expr {[flow_reports::route_violations $route] + [flow_reports::antenna_violations $route]}]"
+set routing [flow_reports::route_violations $route]
+set antenna [flow_reports::antenna_violations $route]
+puts "route_violations = $routing"
+puts "antenna_violations = $antenna"
+puts "violations = [expr {$routing + $antenna}]"

@@ -25,8 +25,8 @@ proc loop_break::subcircuit {netlist name} {
     error "the netlist has no .subckt $name"
 }
 
-# the subcircuit renamed NAME_open, with terminal 'index' (0 = drain) of DEVICE moved from its net to 'load',
-# and ports 'drive' (the net it left) and 'load' added
+# the subcircuit renamed NAME_open, with terminal 'index' (0 = drain) of DEVICE moved from NET to a new net
+# loop_load, and NET and loop_load added as ports
 proc loop_break::open_terminal {netlist name device index net} {
     set lines [split [subcircuit $netlist $name] "\n"]
     set header [lindex $lines 0]
