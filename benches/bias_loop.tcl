@@ -20,12 +20,13 @@ puts $stream ".include $env(SIGNOFF_HEADER)"
 puts $stream [loop_break::open_terminal $netlist bias xmn2 1 ng]
 puts $stream [subst -nobackslashes {
 vsupply vdd 0 {vdd}
-xbias ib_lna ib_sq ib_int vdd 0 drive load bias_open
+xbias ib_lna ib_sq ib_int ib_cmp vdd 0 drive load bias_open
 
 * the blocks' input mirrors
 xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 xsquarer_mirror ib_sq ib_sq vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
 xintegrator_mirror ib_int ib_int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+xcomparator_mirror ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 m=1
 
 * Tian's probes at the break: a series voltage and a shunt current, each driven in turn
 vprobe drive load dc 0 ac 0

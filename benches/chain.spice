@@ -1,10 +1,11 @@
 * Chain bench fixture: supply, clock, threshold, sequencer and channel
-* The deck defines delay_code, width_code and stop (a .csparam), and the echo voltage on node rf_emf.
+* The deck defines delay_code, width_code, ripple_pp, ripple_hz and stop (a .csparam), and the echo voltage on node rf_emf.
 
 .include circuits/rx_channel.spice
 .include rtl/rx_sequencer_cosim.spice
 
-vsupply vdd 0 {vdd}
+* supply, with ripple where the deck asks for it
+vsupply vdd 0 dc {vdd} sin({vdd} {ripple_pp/2} {ripple_hz})
 
 * 500 MHz clock through 50 ohm, first rising edge at 0.5 ns
 vclock clock_source 0 pulse(0 {vdd} 0.475n 50p 50p 0.95n 2n)

@@ -1,6 +1,7 @@
 radar_rx detect: eight frames with a 10 mV echo 3.3 ns after tx, then eight silent frames
 
 * D = 1, W = 2: the gate spans 2 to 6 ns after tx, and an echo 3.3 ns after tx is a chest at 0.5 m
+.param ripple_pp=0 ripple_hz=10meg
 .param delay_code=1 width_code=1
 .csparam stop=758n
 

@@ -9,10 +9,11 @@ rsrc src rf_in 50
 * LNA into the squarer, both ports on the LNA outputs as in the channel
 xlna rf_in outp outn ib_lna vdd_lna 0 lna
 xsquarer outp outn outp outn sqp sqn ib_sq vdd 0 squarer
-xbias ib_lna ib_sq ib_int vdd 0 bias
+xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
 
-* integrator input mirror, so that the bias cell sees all of its loads
+* integrator and comparator input mirrors, so that the bias cell sees all of its loads
 xint_mirror ib_int ib_int vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+xcmp_mirror ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 m=1
 
 .control
 op

@@ -34,11 +34,11 @@ raz_b az_b_in az_b 100
 * core as in rx_core
 xsquarer rx_p rx_n rx_p rx_n sqp sqn ib_sq vdd 0 squarer
 xintegrator sqp sqn az az_b rst rst_b gate gate_b vint vrst ib_int vdd 0 integrator
-xcomparator vint vth strobe dout dout_b vdd 0 comparator
+xcomparator vint vth strobe dout dout_b ib_cmp vdd 0 comparator
 vthreshold vth_source vrst 15m
 rthreshold vth_source vth 1k
 
-xbias ib_lna ib_sq ib_int vdd 0 bias
+xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
 xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
 
 * outside path of the loop: probe sources, then the stand-in for the switch

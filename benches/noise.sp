@@ -36,8 +36,8 @@ raz_b az_b_in az_b 100
 vthreshold vth_source vrst 15m
 rthreshold vth_source vth 1k
 
-xcore rx_p rx_n rx_p rx_n az az_b rst rst_b gate gate_b strobe vth vint vrst dout dout_b ib_sq ib_int vdd 0 rx_core
-xbias ib_lna ib_sq ib_int vdd 0 bias
+xcore rx_p rx_n rx_p rx_n az az_b rst rst_b gate gate_b strobe vth vint vrst dout dout_b ib_sq ib_int ib_cmp vdd 0 rx_core
+xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
 
 * the LNA's input mirror
 xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1

@@ -21,7 +21,13 @@ cintegrator vinp 0 0.2p
 vclock clock_drive 0 pulse(0 {vdd} {period/2} 80p 80p {4n-80p} {period})
 rclock clock_drive clk 200
 
-xdut vinp vinn clk dout dout_b vdd 0 comparator
+xdut vinp vinn clk dout dout_b ib_cmp vdd 0 comparator
+xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
+
+* the other blocks' input mirrors
+xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
+xsq_mirror ib_sq ib_sq vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
+xint_mirror ib_int ib_int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 
 * sequencer input
 cdout dout 0 5f

@@ -1,6 +1,7 @@
 radar_rx power: average supply power of the whole chain while the gate is open, with a 30 mV echo in it
 
 * D = 4, W = 2: the gate of frame 1 is open from 8 to 12 ns after its tx at 66.76 ns
+.param ripple_pp=0 ripple_hz=10meg
 .param delay_code=4 width_code=1
 .csparam stop=102n
 

@@ -1,6 +1,7 @@
 radar_rx squarelaw: a settling frame, a zero frame, then eleven echoes 2 dB apart from 3.00 to 30.0 mV, one a frame
 
 * D = 4, W = 2: the gate spans 8 to 12 ns after tx, and each echo is centred in it
+.param ripple_pp=0 ripple_hz=10meg
 .param delay_code=4 width_code=1
 .csparam stop=618n
 

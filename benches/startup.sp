@@ -7,13 +7,15 @@ radar_rx bias start-up after supply ramps and from the zero-current state
 * them. With uic the kit's MOS charges ignore .ic and the supply step couples the core on by itself.
 
 .subckt loaded_bias ib_lna lna ib_sq sq ib_int int vdd
-xbias ib_lna ib_sq ib_int vdd 0 bias
+xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
 xlna_diode lna lna vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xlna_gates vdd lna vdd vdd sg13_lv_pmos w=52u l=0.5u ng=26
 xsq_diode sq sq vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xsq_gates vdd sq vdd vdd sg13_lv_pmos w=12u l=1u ng=6
 xint_diode int int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xint_gates vdd int vdd vdd sg13_lv_pmos w=104u l=0.5u ng=52
+xcmp_diode ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xcmp_gates vdd ib_cmp vdd vdd sg13_lv_pmos w=64u l=1u ng=8
 .ends loaded_bias
 
 vfast vdd_fast 0 pwl(0 0 100n {vdd})

@@ -7,6 +7,7 @@ E {}
 C {devices/opin.sym} -400 0 0 0 {name=p1 lab=ib_lna}
 C {devices/opin.sym} -400 40 0 0 {name=p2 lab=ib_sq}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=ib_int}
+C {devices/opin.sym} -400 200 0 0 {name=p6 lab=ib_cmp}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=2u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -52,6 +53,11 @@ C {devices/lab_pin.sym} 1020 270 0 0 {name=l27 lab=ib_int}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l28 lab=ng}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1020 300 0 0 {name=l30 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MO4 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l80 lab=ib_cmp}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l81 lab=ng}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l83 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l31 lab=ib_lna}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l32 lab=vss}
@@ -62,6 +68,9 @@ C {devices/lab_pin.sym} 800 630 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l35 lab=ib_int}
 C {devices/lab_pin.sym} 1000 630 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CW4 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l84 lab=ib_cmp}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l85 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSTART l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l37 lab=pg}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l38 lab=sense}

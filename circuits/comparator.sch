@@ -9,21 +9,18 @@ C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=vinn}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=clk}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=dout}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=dout_b}
+C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=ib_cmp}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -900 0 0 0 {name=MB l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 0 0 0 {name=MB l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -880 -30 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -920 0 0 0 {name=l2 lab=pbias}
-C {devices/lab_pin.sym} -880 30 0 0 {name=l3 lab=pbias}
+C {devices/lab_pin.sym} -920 0 0 0 {name=l2 lab=ib_cmp}
+C {devices/lab_pin.sym} -880 30 0 0 {name=l3 lab=ib_cmp}
 C {devices/lab_pin.sym} -880 0 0 0 {name=l4 lab=vdd}
-T {about 5 uA, set by RB} -860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -900 200 0 0 {name=RB w=0.5e-6 l=44e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -900 170 0 0 {name=l5 lab=pbias}
-C {devices/lab_pin.sym} -900 230 0 0 {name=l6 lab=vss}
-T {130 kohm} -860 140 0 0 0.2 0.2 {}
+T {11 uA from the bias cell} -860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 0 0 0 {name=MT1 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 -30 0 0 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} -720 0 0 0 {name=l8 lab=pbias}
+C {devices/lab_pin.sym} -720 0 0 0 {name=l8 lab=ib_cmp}
 C {devices/lab_pin.sym} -680 30 0 0 {name=l9 lab=tail1}
 C {devices/lab_pin.sym} -680 0 0 0 {name=l10 lab=vdd}
 T {40 uA} -660 -60 0 0 0.2 0.2 {}
@@ -58,7 +55,7 @@ C {devices/lab_pin.sym} -600 570 0 0 {name=l29 lab=first_p}
 C {devices/lab_pin.sym} -600 630 0 0 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MT2 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -30 0 0 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} -420 0 0 0 {name=l32 lab=pbias}
+C {devices/lab_pin.sym} -420 0 0 0 {name=l32 lab=ib_cmp}
 C {devices/lab_pin.sym} -380 30 0 0 {name=l33 lab=tail2}
 C {devices/lab_pin.sym} -380 0 0 0 {name=l34 lab=vdd}
 T {40 uA} -360 -60 0 0 0.2 0.2 {}

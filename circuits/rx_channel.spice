@@ -5,8 +5,8 @@
 .subckt rx_channel rf_in vth vrst clk clk_buf az rst gate strobe dout vdd vss
 
 xlna rf_in rx_p rx_n ib_lna vdd vss lna
-xcore rx_p rx_n rx_p rx_n az_sw az_sw_b rst_sw rst_sw_b gate_sw gate_sw_b strobe_sw vth vint vrst dout_sw dout_sw_b ib_sq ib_int vdd vss rx_core
-xbias ib_lna ib_sq ib_int vdd vss bias
+xcore rx_p rx_n rx_p rx_n az_sw az_sw_b rst_sw rst_sw_b gate_sw gate_sw_b strobe_sw vth vint vrst dout_sw dout_sw_b ib_sq ib_int ib_cmp vdd vss rx_core
+xbias ib_lna ib_sq ib_int ib_cmp vdd vss bias
 
 * clock to the sequencer
 xclk_buf clk_buf clk vdd vss sg13g2_buf_2

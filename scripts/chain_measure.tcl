@@ -176,6 +176,23 @@ proc chain::gating {in_gate early late zero} {
     return [dict create early_pct $early_pct late_pct $late_pct leak_pct [expr {max($early_pct, $late_pct)}]]
 }
 
+# the value furthest from zero, sign kept: the worst pedestal of the quiet frames after large echoes
+proc chain::furthest {values} {
+    if {![llength $values]} {
+        error "no frames to judge"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # largest excursion of a column from the given time on
 proc chain::excursion {table column from} {
     set values {}

@@ -1,4 +1,4 @@
-# Figures of a chain bench from the table its deck wrote: tclsh scripts/chain_post.tcl detect|squarelaw|gating
+# Figures of a chain bench from the table its deck wrote: tclsh scripts/chain_post.tcl BENCH
 
 source [file join [file dirname [info script]] chain_measure.tcl]
 
@@ -15,12 +15,20 @@ set vdd $env(SIGNOFF_VDD)
 set table [chain::read_table [file join $folder chain.txt] {time strobe hit_valid hit vint vth vrst tx}]
 
 switch -- $bench {
-    detect {
+    detect - ripple {
         set pulses [concat [lrepeat 8 1] [lrepeat 8 0]]
         set frames [chain::frames $table $vdd [llength $pulses]]
         dict for {name value} [chain::detect $frames $pulses] {
             figure $name $value
         }
+    }
+    overload {
+        # a quiet frame, the 100 mV echo, then the 10 mV echo and the silent frame that are judged
+        set frames [chain::frames $table $vdd 4]
+        dict for {name value} [chain::detect [lrange $frames 2 3] {1 0}] {
+            figure $name $value
+        }
+        figure overload_mv [expr {1e3 * [dict get [lindex $frames 1] over_reset]}]
     }
     squarelaw {
         set amplitudes [chain::square_law_amplitudes]
@@ -36,14 +44,21 @@ switch -- $bench {
         figure amp_last_mv [expr {1e3 * [lindex $amplitudes end]}]
     }
     gating {
-        set frames [chain::frames $table $vdd 4]
+        # settling, zero, early, zero, late, zero, in gate, zero: each outside echo follows a zero frame
+        set frames [chain::frames $table $vdd 8]
         set outputs {}
         foreach frame $frames {
             lappend outputs [dict get $frame over_reset]
         }
-        dict for {name value} [chain::gating {*}$outputs] {
+        lassign $outputs settle zero early after_early late after_late in_gate after_in_gate
+        dict for {name value} [chain::gating $in_gate $early $late $zero] {
             figure $name $value
         }
+        figure zero_mv [expr {1e3 * $zero}]
+        figure after_early_mv [expr {1e3 * $after_early}]
+        figure after_late_mv [expr {1e3 * $after_late}]
+        figure after_in_gate_mv [expr {1e3 * $after_in_gate}]
+        figure memory_mv [expr {1e3 * [chain::furthest [list $after_early $after_late $after_in_gate]]}]
         set first_tx [lindex [chain::rising $table tx [expr {$vdd / 2}]] 0]
         if {$first_tx eq {}} {
             error "tx never rose"

@@ -153,4 +153,26 @@ test excursion-known {vrst excursion counts from the given time} -body {
     list [format %.4f [chain::excursion $table vrst 0]] [format %.4f [chain::excursion $table vrst 8.5e-9]]
 } -result {0.0040 0.0010}
 
+# memory of the frame before
+
+test furthest-negative-first {the value furthest from zero keeps its sign, the negative one first} -body {
+    chain::furthest {-0.004 0.001 0.003}
+} -result -0.004
+
+test furthest-negative-last {the same when the worst comes last} -body {
+    chain::furthest {0.003 0.001 -0.004}
+} -result -0.004
+
+test furthest-positive {a positive worst beats a smaller negative one} -body {
+    chain::furthest {-0.002 0.0035 0.001}
+} -result 0.0035
+
+test furthest-empty {no frames fails} -body {
+    chain::furthest {}
+} -returnCodes error -result {no frames to judge}
+
+test furthest-garbled {a value that is no number fails} -body {
+    chain::furthest {0.001 x2}
+} -returnCodes error -result {'x2' is not a number}
+
 cleanupTests
