@@ -91,6 +91,25 @@ Noise bench fell back to a transient operating point
    With the transconductor's gates held only through 1 Mohm, gmin and source stepping failed at ss_cold. A 1 Tohm
    shunt on every node (rshunt) lets the operating point converge and leaves the figure unchanged to 0.01 uV.
 
+Noise
+-----
+
+Noise frozen at the end of auto-zero was left out
+   The first noise estimate took only what the window integrates (3.84 mV at tt). When auto-zero ends, the
+   gates keep the noise that sits across the two coupling capacitors at that moment, and the window then
+   integrates it like an offset. The noise bench now runs .noise across the held capacitors in the auto-zero
+   state (159 uV above about 10 MHz at tt) and a transient step from a gate to vint over the window (a gain of
+   17.8), and adds the frozen part (2.84 mV) to the window part as uncorrelated. The complete estimate is 4.78 mV
+   at tt and 3.18 (ss_cold) to 5.91 mV (ff_hot) over the corners, against 2.5 mV in the threshold budget
+   (``signoff sim`` noise, schematic, at the commit that added it).
+
+   By device (ngspice's per-device noise, weighted the same way, at tt) the window part comes mostly from the
+   transconductor's PMOS mirror (about a quarter), the squarer's quad (about a third), the NMOS mirrors and the
+   input pair. The frozen part comes from the squarer's quad, the vrst replica's current source (its noise
+   reaches the right gate through vaz), the two auto-zero switches and the transconductor's mirrors. Both parts
+   scale with the integrator's conversion, so more signal at the squarer's output (LNA gain and squarer
+   conversion) with a lower Gm*T/C is the lever that lowers them together.
+
 Comparator
 ----------
 
