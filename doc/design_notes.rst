@@ -110,6 +110,12 @@ Noise frozen at the end of auto-zero was left out
    scale with the integrator's conversion, so more signal at the squarer's output (LNA gain and squarer
    conversion) with a lower Gm*T/C is the lever that lowers them together.
 
+Degenerated mirrors lowered the noise only with the conversion
+   With 500 ohm of rppd under each NMOS mirror device and over each PMOS mirror device (about 66 mV at 132 uA),
+   the complete estimate fell from 4.78 to 3.94 mV at tt, but the gate-to-vint gain fell with it from 17.8 to
+   15.8. Referred to the gates the noise fell only 7% (268 to 249 uV), and each rail lost 66 mV of swing, so
+   the change was not kept.
+
 Comparator
 ----------
 
