@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim sequencer flow test check clean
+.PHONY: all build netlist cosim sequencer flow headroom test check clean
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -59,6 +59,16 @@ flow: rtl/rx_sequencer.sv flow/config.mk flow/constraint.sdc flow/figures.tcl sc
 	RADAR_ROOT=$(CURDIR) WORK_HOME=$(FLOW_WORK) FLOW_HOME=$(FLOW_HOME) \
 	  openroad -exit -no_init flow/figures.tcl > $(FLOW_WORK)/figures.log 2>&1 || { cat $(FLOW_WORK)/figures.log; exit 1; }
 	grep -E '^[a-z_]+ = ' $(FLOW_WORK)/figures.log
+
+# margins above saturation of the stacked devices in the LNA, squarer and bias, at every corner (not part of check)
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+headroom: netlist
+	@mkdir -p build/scratch
+	@printf 'include = "signoff/radar_rx.toml"\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' \
+	  > build/scratch/headroom.toml
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim build/scratch/headroom.toml headroom --corner $$corner --samples 0 | head -1; done
 
 test:
 	tclsh tests/run.tcl

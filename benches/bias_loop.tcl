@@ -1,5 +1,5 @@
-# Loop gain of the bias's beta multiplier: the loop is opened at the gate of its K device (xmn2), closed again
-# through Tian's voltage and current probes, and the largest magnitude over frequency is printed as loop_gain.
+# Loop gain of the bias's two beta multipliers: each loop is opened at the gate of its K device (xmn2 on ng, xmn6 on
+# nf), closed again through Tian's voltage and current probes, and the larger of the two maxima is loop_gain.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loop_break.tcl]
@@ -13,12 +13,14 @@ set stream [open $env(SIGNOFF_NETLIST) r]
 set netlist [read $stream]
 close $stream
 
-set deck [file join $env(SIGNOFF_DIR) bias_loop.sp]
-set stream [open $deck w]
-puts $stream "radar_rx bias loop gain"
-puts $stream ".include $env(SIGNOFF_HEADER)"
-puts $stream [loop_break::open_terminal $netlist bias xmn2 1 ng]
-puts $stream [subst -nobackslashes {
+set gains {}
+foreach {device net} {xmn2 ng xmn6 nf} {
+    set deck [file join $env(SIGNOFF_DIR) bias_loop_$net.sp]
+    set stream [open $deck w]
+    puts $stream "radar_rx bias loop gain, opened at $device"
+    puts $stream ".include $env(SIGNOFF_HEADER)"
+    puts $stream [loop_break::open_terminal $netlist bias $device 1 $net]
+    puts $stream [subst -nobackslashes {
 vsupply vdd 0 {vdd}
 xbias ib_lna ib_sq ib_int ib_cmp vdd 0 drive load bias_open
 
@@ -45,8 +47,12 @@ meas ac loop_gain max loop_magnitude
 meas ac loop_gain_dc find loop_magnitude at=1k
 .endc
 .end}]
-close $stream
+    close $stream
 
-dict for {name value} [loop_break::run $deck {loop_gain loop_gain_dc}] {
-    puts "$name = $value"
+    set values [loop_break::run $deck {loop_gain loop_gain_dc}]
+    dict for {name value} $values {
+        puts "${name}_$net = $value"
+    }
+    lappend gains [dict get $values loop_gain]
 }
+puts "loop_gain = [tcl::mathfunc::max {*}$gains]"

@@ -38,6 +38,7 @@ vzero_int int_zero ib_int_zero 0
 
 * zero-current state: pmos gates at the supply, nmos gates and the start-up sense node at ground
 .ic v(xzero.xbias.pg)={vdd} v(xzero.xbias.ng)=0 v(xzero.xbias.nr)=0 v(xzero.xbias.sense)=0
+.ic v(xzero.xbias.pf)={vdd} v(xzero.xbias.nf)=0 v(xzero.xbias.rf)=0 v(xzero.xbias.sf)=0
 .ic v(lna_zero)={vdd} v(sq_zero)={vdd} v(int_zero)={vdd}
 
 .control

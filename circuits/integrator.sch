@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 1820 1530 0 0 {name=l167 lab=vint}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l168 lab=rst_b}
 C {devices/lab_pin.sym} 1820 1470 0 0 {name=l169 lab=vrst}
 C {devices/lab_pin.sym} 1820 1500 0 0 {name=l170 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2160 1500 0 0 {name=C6 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 1500 0 0 {name=C6 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 1470 0 0 {name=l171 lab=vint}
 C {devices/lab_pin.sym} 2160 1530 0 0 {name=l172 lab=vss}
 T {24 fF, most of the 0.2 pF is the output node itself} 2200 1420 0 0 0.2 0.2 {}

@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib_sq}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {10 uA from the bias block} 40 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M8 l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=M8 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=lg}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=ib_sq}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vdd}
-T {60 uA into the replica} 400 -80 0 0 0.2 0.2 {}
+T {40 uA into the replica} 400 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M9 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=lg}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=lg}
