@@ -36,7 +36,7 @@ T {W/L 40 at 5 uA, ng near 0.22 V} 340 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 w=1e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l17 lab=nr}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l18 lab=vss}
-T {14.6 kohm rppd like the LNA loads, so their drop follows kT/q only} 40 540 0 0 0.2 0.2 {}
+T {14.6 kohm rppd like the LNA loads} 40 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MO1 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l19 lab=ib_lna}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l20 lab=nb}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 820 870 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l64 lab=pg}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l65 lab=nb}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l66 lab=vdd}
-T {copy of MP1, the 5 uA part that follows kT/q over R1} 840 840 0 0 0.2 0.2 {}
+T {copy of MP1, the 5 uA half that follows kT/q over R1} 840 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MNB l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 870 0 0 {name=l67 lab=nb}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l68 lab=nb}
@@ -153,7 +153,7 @@ T {its Vgs falls with temperature and rises on slow silicon} 1040 1140 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=R2 w=1e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l106 lab=rf}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l107 lab=vss}
-T {52 kohm, 8 uA} 1240 1140 0 0 0.2 0.2 {}
+T {52 kohm, about 9 uA} 1240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MPK l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l108 lab=vdd}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l109 lab=pg}
@@ -165,4 +165,4 @@ C {devices/lab_pin.sym} 320 1470 0 0 {name=l112 lab=vdd}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l113 lab=pf}
 C {devices/lab_pin.sym} 320 1530 0 0 {name=l114 lab=nb}
 C {devices/lab_pin.sym} 320 1500 0 0 {name=l115 lab=vdd}
-T {0.55 of MP5, the 5 uA part that is nearly flat} 340 1440 0 0 0.2 0.2 {}
+T {0.55 of MP5, the 5 uA half that is nearly flat} 340 1440 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ C {devices/ipin.sym} -800 -580 0 0 {name=p4 lab=ib_lna}
 C {devices/iopin.sym} -800 -540 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -800 -500 0 0 {name=p6 lab=vss}
 T {noise-cancelling balun LNA, common gate to outp, common source to outn} -820 -800 0 0 0.2 0.2 {}
-T {cascode gates on cas, a replica level that leaves the input devices about 0.3 V} -820 -770 0 0 0.2 0.2 {}
+T {cascode gates on cas, a replica level that leaves the input devices about 0.4 V} -820 -770 0 0 0.2 0.2 {}
 T {bias mirrors} -820 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -300 0 0 {name=M7 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -141,7 +141,7 @@ T {diode at the cascodes' current density, one Vgs of M2 and M4} -740 1140 0 0 0
 C {sg13g2_pr/rppd.sym} -800 1300 0 0 {name=R4 w=0.5e-6 l=76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 1270 0 0 {name=l75 sig_type=std_logic lab=xcas}
 C {devices/lab_pin.sym} -800 1330 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {29 kohm, about 0.29 V for the input devices' drains, and like the bias resistor it cancels in the drop} -760 1280 0 0 0.2 0.2 {}
+T {39 kohm, about 0.4 V for the input devices' drains, rppd like the bias resistor so it follows kT/q} -760 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -800 1440 0 0 {name=C6 model=cap_cmim w=42e-6 l=42e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -800 1410 0 0 {name=l77 sig_type=std_logic lab=cas}
 C {devices/lab_pin.sym} -800 1470 0 0 {name=l78 sig_type=std_logic lab=vss}

@@ -30,6 +30,19 @@ Gain falls when hot
    At a constant reference current the gain drops about 0.9 dB from -10 to 85 C. The bias current must rise
    about 0.19 %/K (constant gm), which makes the gain a resistor ratio.
 
+Cascodes out of saturation when hot
+   With their gates at vdd, the cascodes M2 and M4 sat 49 and 87 mV below saturation at ff_hot, where the old
+   bias drove the LNA to 11.8 mA, while the input devices kept far more drain voltage than they need. The
+   cascode gates now sit on cas, one Vgs of a 0.5 um replica of M2 above 10 uA through 39 kohm of rppd, so the
+   input devices keep about 0.4 V that follows kT/q. In the headroom bench (schematic) the smallest margin over
+   the five corners is 50 mV (M1 at ss_hot) and the cascodes keep 175 mV at ff_hot.
+
+Half of each load in rsil did not help the spread
+   We tried half of each load in rsil, so that the load would rise by its +3100 ppm/K and its slow corner where
+   mobility is lowest. The resistance followed (97 to 129 ohm at ss_hot), but the squarer's output for a 30 mV
+   tone at ss_hot moved only 0.1 dB against tt, and the long rsil strips took 0.3 dB off the gain at 4.8 GHz at
+   tt. The loads stay rppd.
+
 Squarer and integrator
 ----------------------
 
@@ -91,6 +104,25 @@ Noise bench fell back to a transient operating point
    With the transconductor's gates held only through 1 Mohm, gmin and source stepping failed at ss_cold. A 1 Tohm
    shunt on every node (rshunt) lets the operating point converge and leaves the figure unchanged to 0.01 uV.
 
+Integrated output over the swing at ff_cold
+   With the LNA's gain 1 dB higher at tt, the squarer's output for a given echo rose by a factor of 1.21 at tt
+   and by our estimate from block runs the integrated 30 mV echo would have reached about 730 mV above vrst at
+   ff_cold. The integrating
+   capacitor C6 is now 63 fF (6.5 um square) instead of 24 fF, which takes the integrator's conversion down by
+   about 2.1 dB. The squarelaw bench gives vint30 566 mV at ff_cold and 381 mV at tt (schematic), and the noise
+   bench's estimate at tt falls from 3.84 to 3.28 mV. The silent-frame pedestal rose by about 1 mV with the
+   larger capacitor, to 2.74 mV at ff_cold in the detect bench.
+
+Conversion spread still beyond 3 dB
+   Our target was the integrated output within 3 dB of tt at every corner. The squarelaw bench (schematic) gives
+   vint30 from 200 mV at ss_hot to 566 mV at ff_cold against 381 mV at tt, -5.6 and +3.4 dB, and the detect
+   margin is 9.4 mV at ss_hot (16.0 mV at ss_cold, where it was 8.1 mV). In block runs of the schematic with a
+   fixed 10 uA reference, the blocks alone already differ by about 8 dB between ss_hot and ff_cold (front end -3.2 and +1.3 dB, integrator -1.7 and
+   +1.5 dB), because mobility is lowest at ss_hot and every kit resistor and capacitor sits at its slow corner
+   there too. No current referenced to a kit resistor is larger at ss_hot than at ff_cold, so closing the gap
+   needs a replica loop, for example one that holds a copy of the integrator's degenerated pair at a Gm set by
+   a resistor.
+
 Comparator
 ----------
 
@@ -131,6 +163,32 @@ Zero-current state not reached under uic
    NMOS gates to -0.2 V, and the core started with or without its start-up device. The bench now uses .ic
    without uic, so the operating point holds the zero-current state and the transient releases it. Without the
    start-up device the core then stays off until leakage starts it after about 2 us at tt.
+
+Bias current followed process and temperature, not the loads
+   The strong-inversion multiplier's current goes as 1/(mobility x R squared), and the slow corners also carry
+   the high resistor corner, so ib_lna ran from 6.44 uA (ss_cold) to 14.65 uA (ff_hot) and the LNA drew 4.9 to
+   11.8 mA. The bias now sums 5 uA from a weak-inversion multiplier (n kT/q ln 8 over rppd) and 5 uA from a
+   second multiplier whose reference sits on a diode, whose Vgs falls with temperature and rises on slow
+   silicon. In the startup bench (schematic) ib_lna is 8.1 uA at ss_cold, 10.1 uA at tt and 12.8 uA at ff_hot,
+   and the LNA draws 4.6 to 7.8 mA (frontend bench).
+
+A weak-inversion multiplier alone gave the same spread
+   On its own the kT/q core gave 0.685 of its tt current at ss_cold and 1.485 at ff_hot, about the old law,
+   because its resistor and the mirrors' supply dependence both lower the current on slow silicon. With it the
+   squarelaw bench gave vint30 195 mV at ss_cold against 434 mV at tt (-6.9 dB). The nearly flat second core
+   was added for that reason.
+
+Multiplier followed vdd through drain-induced barrier lowering
+   In weak inversion the K device's drain rode on the PMOS gate and moved with vdd, and a few mV of barrier
+   lowering is a large share of the 60 mV across R1, so the current moved 6% between 1.08 and 1.2 V at tt. The
+   cascode MC2, gated from a diode, holds that drain near the reference device's Vds. The core voltage now moves
+   1% over the supply range, and the remaining 4% comes from the output mirrors.
+
+Second core left half on in the zero-current start
+   The startup bench held only the first multiplier off, so the operating point placed the second one in a
+   half-on state from which the outputs took 10.4 us to settle at tt. Its nodes are now held off as well, and
+   settling is 0.68 us at ss_cold and 0.39 us at tt. The second core starts from 0.6 uA of the first one, so the
+   single start-up device still decides whether the bias runs.
 
 Sequencer
 ---------
