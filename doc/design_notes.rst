@@ -105,13 +105,13 @@ Noise bench fell back to a transient operating point
    shunt on every node (rshunt) lets the operating point converge and leaves the figure unchanged to 0.01 uV.
 
 Integrated output over the swing at ff_cold
-   With the LNA's gain 1 dB higher at tt, the squarer's output for a given echo rose by a factor of 1.21 at tt
+   With the LNA's gain 1 dB higher at tt, the squarer's output for a given echo rose by a factor of 1.21 at tt,
    and by our estimate from block runs the integrated 30 mV echo would have reached about 730 mV above vrst at
-   ff_cold. The integrating
-   capacitor C6 is now 63 fF (6.5 um square) instead of 24 fF, which takes the integrator's conversion down by
-   about 2.1 dB. The squarelaw bench gives vint30 566 mV at ff_cold and 381 mV at tt (schematic), and the noise
-   bench's estimate at tt falls from 3.84 to 3.28 mV. The silent-frame pedestal rose by about 1 mV with the
-   larger capacitor, to 2.74 mV at ff_cold in the detect bench.
+   ff_cold. The integrating capacitor C6 is now 63 fF (6.5 um square) instead of 24 fF, which takes the
+   integrator's conversion down by about 2.1 dB. The squarelaw bench gives vint30 566 mV at ff_cold and
+   381 mV at tt (schematic), and the noise bench's estimate at tt falls from 3.84 to 3.28 mV. The
+   silent-frame pedestal rose by about 1 mV with the larger capacitor, to 2.74 mV at ff_cold in the detect
+   bench.
 
 Conversion spread still beyond 3 dB
    Our target was the integrated output within 3 dB of tt at every corner. The squarelaw bench (schematic) gives
