@@ -1,33 +1,50 @@
 radar_rx comparator offset and decision time
 
-.param vcm=0.3 period=8n
+.param period=8n
 .param vstart=-8m vstop=8m nstrobe=17
 .param mode=0 vtrip=0
 
 vsupply vdd 0 {vdd}
+vsupply_cmp vdd_cmp 0 {vdd}
+
+* reset level: the integrator in reset, as between frames
+vaz az_in 0 {vdd}
+vaz_b az_b_in 0 0
+vrst rst_in 0 {vdd}
+vrst_b rst_b_in 0 0
+vgate gate_in 0 0
+vgate_b gate_b_in 0 {vdd}
+raz az_in az 100
+raz_b az_b_in az_b 100
+rrst rst_in rst 100
+rrst_b rst_b_in rst_b 100
+rgate gate_in gate 100
+rgate_b gate_b_in gate_b 100
+
+* the inputs only reach coupling capacitors, so any level will do
+xintegrator vdd vdd az az_b rst rst_b gate gate_b vint_reset vrst ib_int vdd 0 integrator
 
 * threshold: vrst plus the offset through 1 kohm
-vthreshold threshold 0 {vcm}
+vthreshold threshold vrst 0
 rthreshold threshold vinn 1k
 
-* integrator output: its integrating capacitor, charged from the ramp source
-vramp ramp 0 pwl(0 {(1-mode)*vstart} {nstrobe*period} {(1-mode)*vstop})
+* integrator output: its integrating capacitor, charged from a ramp on top of vrst
+vramp ramp vrst pwl(0 {(1-mode)*vstart} {nstrobe*period} {(1-mode)*vstop})
 vstep signal ramp pwl(0 {mode*(vtrip-20m)} 13n {mode*(vtrip-20m)} 13.1n {mode*(vtrip+1m)})
-vcommon signal_in signal {vcm}
-rintegrator signal_in vinp 5k
+rintegrator signal vinp 5k
 cintegrator vinp 0 0.2p
 
 * strobe from a kit buffer, high for 4 ns
 vclock clock_drive 0 pulse(0 {vdd} {period/2} 80p 80p {4n-80p} {period})
 rclock clock_drive clk 200
 
-xdut vinp vinn clk dout dout_b ib_cmp vdd 0 comparator
+* the comparator has a supply of its own, so that power_uw leaves out the bias and the integrator
+xdut vinp vinn clk dout dout_b ib_cmp vdd_cmp 0 comparator
 xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
 
 * the other blocks' input mirrors
 xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 xsq_mirror ib_sq ib_sq vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
-xint_mirror ib_int ib_int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 
 * sequencer input
 cdout dout 0 5f
@@ -36,11 +53,14 @@ cdout_b dout_b 0 5f
 .control
 * coarse ramp, 1 mV per strobe
 tran 10p 140n
+let vcm_mv = v(vrst)[0] * 1000
+echo "vcm_mv = $&vcm_mv"
 let half = v(vdd)[0] / 2
 set half = $&half
 meas tran tflip when v(dout)=$half rise=1 td=8n
 let tstrobe = 4n + 8n * floor((tflip - 4n) / 8n)
-meas tran coarse find v(ramp) at=$&tstrobe
+let ramp_level = v(ramp) - v(vrst)
+meas tran coarse find ramp_level at=$&tstrobe
 let start = coarse - 1.5m
 let stop = coarse + 0.5m
 set start = $&start
@@ -55,7 +75,8 @@ tran 10p 332n
 meas tran tflip when v(dout)=$half rise=1 td=8n
 let tstrobe = 4n + 8n * floor((tflip - 4n) / 8n)
 let tend = tstrobe + 4n
-meas tran fine find v(ramp) at=$&tstrobe
+let ramp_level = v(ramp) - v(vrst)
+meas tran fine find ramp_level at=$&tstrobe
 let trip = fine - 0.025m
 set trip = $&trip
 let offset = trip * 1000
@@ -81,7 +102,7 @@ let decision = (tdecide - tclock) * 1e12
 echo "decision_ps = $&decision"
 
 * supply and clock power at one strobe per 48 ns frame
-let psupply = -v(vdd) * i(vsupply)
+let psupply = -v(vdd_cmp) * i(vsupply_cmp)
 let pclock = -v(clock_drive) * i(vclock)
 meas tran idle avg psupply from=34n to=39n
 meas tran esupply integ psupply from=22n to=38n

@@ -17,31 +17,31 @@ C {devices/lab_pin.sym} -880 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -920 0 0 0 {name=l2 lab=ib_cmp}
 C {devices/lab_pin.sym} -880 30 0 0 {name=l3 lab=ib_cmp}
 C {devices/lab_pin.sym} -880 0 0 0 {name=l4 lab=vdd}
-T {11 uA from the bias cell} -860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 0 0 0 {name=MT1 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 to 16 uA from the bias cell, 2 um fingers for every mirror} -860 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 0 0 0 {name=MT1 l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -680 -30 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} -720 0 0 0 {name=l8 lab=ib_cmp}
 C {devices/lab_pin.sym} -680 30 0 0 {name=l9 lab=tail1}
 C {devices/lab_pin.sym} -680 0 0 0 {name=l10 lab=vdd}
-T {40 uA} -660 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 200 0 0 {name=MA1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.5 times ib_cmp, 24 uA at tt; more takes the cascodes out of saturation at ff_hot} -660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 200 0 0 {name=MA1 l=0.5u w=40u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 170 0 0 {name=l11 lab=tail1}
 C {devices/lab_pin.sym} -820 200 0 0 {name=l12 lab=vinp}
 C {devices/lab_pin.sym} -780 230 0 0 {name=l13 lab=casc_n}
 C {devices/lab_pin.sym} -780 200 0 0 {name=l14 lab=tail1}
 T {20 um2 each, sets the offset} -760 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 200 0 0 {name=MA2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 200 0 0 {name=MA2 l=0.5u w=40u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 170 0 0 {name=l15 lab=tail1}
 C {devices/lab_pin.sym} -620 200 0 0 {name=l16 lab=vinn}
 C {devices/lab_pin.sym} -580 230 0 0 {name=l17 lab=casc_p}
 C {devices/lab_pin.sym} -580 200 0 0 {name=l18 lab=tail1}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 400 0 0 {name=MC1 l=0.26u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 400 0 0 {name=MC1 l=0.5u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 370 0 0 {name=l19 lab=casc_n}
 C {devices/lab_pin.sym} -820 400 0 0 {name=l20 lab=vss}
 C {devices/lab_pin.sym} -780 430 0 0 {name=l21 lab=first_n}
 C {devices/lab_pin.sym} -780 400 0 0 {name=l22 lab=vdd}
-T {gate at ground, keeps the kickback off the inputs} -760 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 400 0 0 {name=MC2 l=0.26u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gate at ground, keeps the kickback off the inputs; 0.5 um for a higher threshold} -760 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 400 0 0 {name=MC2 l=0.5u w=20u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -580 370 0 0 {name=l23 lab=casc_p}
 C {devices/lab_pin.sym} -620 400 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -580 430 0 0 {name=l25 lab=first_p}
@@ -49,32 +49,32 @@ C {devices/lab_pin.sym} -580 400 0 0 {name=l26 lab=vdd}
 C {sg13g2_pr/rppd.sym} -800 600 0 0 {name=R1 w=1e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -800 570 0 0 {name=l27 lab=first_n}
 C {devices/lab_pin.sym} -800 630 0 0 {name=l28 lab=vss}
-T {14 kohm rppd, matches far better than rhigh} -760 540 0 0 0.2 0.2 {}
+T {14 kohm rppd, matches far better than rhigh; first_n 0.17 V at tt} -760 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -600 600 0 0 {name=R2 w=1e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -600 570 0 0 {name=l29 lab=first_p}
 C {devices/lab_pin.sym} -600 630 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MT2 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=MT2 l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -30 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} -420 0 0 0 {name=l32 lab=ib_cmp}
 C {devices/lab_pin.sym} -380 30 0 0 {name=l33 lab=tail2}
 C {devices/lab_pin.sym} -380 0 0 0 {name=l34 lab=vdd}
-T {40 uA} -360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MA3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.5 times ib_cmp} -360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 200 0 0 {name=MA3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -480 170 0 0 {name=l35 lab=tail2}
 C {devices/lab_pin.sym} -520 200 0 0 {name=l36 lab=first_p}
 C {devices/lab_pin.sym} -480 230 0 0 {name=l37 lab=pre_n}
 C {devices/lab_pin.sym} -480 200 0 0 {name=l38 lab=tail2}
-T {second stage, 11 in all with the first's 4.4} -460 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 200 0 0 {name=MA4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, wide for gain; 13 in all with the first's 3.4 at tt} -460 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 200 0 0 {name=MA4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 170 0 0 {name=l39 lab=tail2}
 C {devices/lab_pin.sym} -320 200 0 0 {name=l40 lab=first_n}
 C {devices/lab_pin.sym} -280 230 0 0 {name=l41 lab=pre_p}
 C {devices/lab_pin.sym} -280 200 0 0 {name=l42 lab=tail2}
-C {sg13g2_pr/rppd.sym} -500 600 0 0 {name=R3 w=1e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -500 600 0 0 {name=R3 w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -500 570 0 0 {name=l43 lab=pre_n}
 C {devices/lab_pin.sym} -500 630 0 0 {name=l44 lab=vss}
-T {outputs near 0.25 V suit the latch's pmos pair} -460 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=R4 w=1e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {20 kohm, outputs at 0.17 to 0.34 V suit the latch's pmos pair} -460 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 600 0 0 {name=R4 w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -300 570 0 0 {name=l45 lab=pre_p}
 C {devices/lab_pin.sym} -300 630 0 0 {name=l46 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MCP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
