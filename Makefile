@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim sequencer flow test check clean
+.PHONY: all build netlist cosim sequencer flow test check crossed clean
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -67,6 +67,14 @@ test:
 check: build test
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# crossed corners, kept out of signoff/ so that CI does not run them; one short bench for each block
+CROSSINGS := ss_bcs_cold,ff_wcs_cold,ff_hot_1v08,ss_cold_1v32
+CROSSED_BENCHES := frontend startup bias loops offset overload
+
+crossed: build
+	$(SIGNOFF) sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+	  --out build/crossed
 
 clean:
 	rm -rf build

@@ -116,6 +116,24 @@ Length mismatch of a short input pair
    At L = 0.25 um the kit's 2 nm length mismatch made the current mismatch as large as the threshold mismatch.
    The pair is now 0.5 um long.
 
+Cascodes out of saturation at ff_hot
+   With its own rhigh resistor the comparator drew 20.9 to 63.9 uA of first-stage tail over the corners, and at
+   ff_hot the drop across the 14 kohm loads left the ground-gated cascodes 93 mV out of saturation, where they no
+   longer keep the kickback off the inputs. Fed from the bias cell's ib_cmp through the old 4:1 mirrors (8 um
+   fingers against the diode's 2 um, so 3.7:1 in fact) the tail was still 54 uA at ff_hot and the cascodes 4 mV
+   out of saturation. Both tails are now 2.5 times ib_cmp with the diode's 2 um fingers, and the cascodes are
+   0.5 um long for a higher threshold. At ff_hot they keep 100 mV of Vds - Vdsat (82 mV with a 16 uA sink).
+
+Preamplifier gain fell with the tail
+   At 2.5 times ib_cmp the first stage's gain is 3.0 to 3.9 over the corners, and the total fell from 11 to 7.2
+   at tt. The second stage's pair is now 16 um wide (8 fingers) and its loads 20 kohm, which brings the total to
+   12.8 at tt and 10.2 at ss_cold, with the latch inputs at 0.17 to 0.34 V.
+
+Offset measured away from the decision level
+   The offset bench drove both inputs at 0.3 V, but the comparator decides at vrst, which is 0.29 to 0.53 V over
+   the corners. The bench now holds the integrator in reset beside the bias cell and places the threshold and the
+   ramp on its vrst, so each corner and mismatch sample is measured at its own reset level (printed as vcm_mv).
+
 Bias
 ----
 
