@@ -94,13 +94,13 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l56 lab=clk_b}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l57 lab=tail}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l58 lab=vdd}
 T {on while clk is high} 340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MINP l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MINP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l59 lab=tail}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l60 lab=pre_p}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l61 lab=xp}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l62 lab=vdd}
-T {offset divided by the preamplifier's gain} 240 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MINN l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {offset divided by the preamplifier's gain; 4 um, since 8 um kicked the 20 kohm loads 345 mV} 240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MINN l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l63 lab=tail}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l64 lab=pre_n}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l65 lab=xn}

@@ -134,6 +134,12 @@ Offset measured away from the decision level
    the corners. The bench now holds the integrator in reset beside the bias cell and places the threshold and the
    ramp on its vrst, so each corner and mismatch sample is measured at its own reset level (printed as vcm_mv).
 
+Kickback at the fast corners
+   With 8 um latch inputs on the second stage's 20 kohm loads, each strobe lifted pre_n by 345 mV, and through the
+   wide second-stage pair first_n by 125 mV. The cascodes pass about 1% of that, and the kickback at vinn reached
+   1.02 mV at ff_wcs_cold (0.95 mV at ff_cold). Latch inputs of 4 um halve the coupling and bring it to 0.70 mV
+   there, at the price of 25 ps more decision time at ss_cold.
+
 Bias
 ----
 
