@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim sequencer flow test check clean
+.PHONY: all build netlist cosim sequencer flow test check clean ripple-sweep skew-sweep headroom
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -67,6 +67,35 @@ test:
 check: build test
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# runs outside CI, recorded in doc/design_notes.rst
+
+# detection with 20 mV peak to peak of supply ripple at ss_cold, at eight frequencies from 1 to 200 MHz;
+# benches/ripple.sp keeps the weakest
+RIPPLE_HZ := 1e6,2e6,5e6,10e6,20e6,50e6,100e6,200e6
+
+ripple-sweep: build
+	$(SIGNOFF) sim signoff/radar_rx.toml ripple --corner ss_cold --samples 0 --at ripple_hz=$(RIPPLE_HZ)
+
+# the detect pattern at ss_cold with each switch phase in turn 20 ps later than its complement, by a larger wire
+# resistance after its driver (benches/skew_channel.spice; 1.5 kohm on every phase gives 2 to 18 ps, and the
+# values below add about 20 ps to the one phase at ss_cold, which the bench prints), and with none moved
+SKEWED := skew_az=9.3k skew_az_b=16.7k skew_rst=3.15k skew_rst_b=3.27k skew_gate=3.97k skew_gate_b=3.75k
+
+skew-sweep: build
+	pids=; status=0; \
+	$(SIGNOFF) sim benches/outside_ci.toml skew --corner ss_cold --samples 0 --out build/signoff/skew_none & \
+	pids="$$pids $$!"; \
+	for setting in $(SKEWED); do \
+	  $(SIGNOFF) sim benches/outside_ci.toml skew --corner ss_cold --samples 0 --at $$setting \
+	    --out build/signoff/skew_$${setting%%=*} & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+# Vds - Vdsat of the integrator's stacked devices at the five corners
+headroom: build
+	$(SIGNOFF) sim benches/outside_ci.toml headroom --samples 0
 
 clean:
 	rm -rf build

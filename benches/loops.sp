@@ -5,8 +5,11 @@ radar_rx phase margin of the transconductor's auto-zero loop
 * loop again outside the cell through a resistor equal to its on resistance, measured first
 * at this corner, and give the reference switch on the other gate the same stand-in.
 * Tian's two injections at the output end of that path (benches/tian.spice) keep the loading on both sides.
-* vrst comes from a source follower and vaz from vrst through a resistor, and the squarer has no loop, so this is
-* the only one.
+* While reset is asserted (it is released only after the auto-zero switches open), o carries its 1 pF holding
+* capacitor and is cut from the dump node, so the reset state below is the loop's own state.
+* vrst comes from a source follower, vaz from vrst through a resistor, the switch drivers' non-overlap pairs are
+* positive feedback that settles within a gate delay, and the squarer has no loop, so this is the only
+* negative-feedback loop.
 
 vsupply vdd 0 {vdd}
 
@@ -15,7 +18,7 @@ vlna lna 0 0.85
 rlna_p lna rx_p 200
 rlna_n lna rx_n 200
 
-* auto-zero state: reset asserted, output steered to the dump node
+* auto-zero state: reset and auto-zero asserted, the gate closed
 vrst rst_in 0 {vdd}
 vrst_b rst_b_in 0 0
 vgate gate_in 0 0

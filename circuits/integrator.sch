@@ -59,13 +59,13 @@ C {devices/lab_pin.sym} 2540 -30 0 0 {name=l27 lab=vn}
 C {devices/lab_pin.sym} 2500 0 0 0 {name=l28 lab=vn}
 C {devices/lab_pin.sym} 2540 30 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 2540 0 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M18 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M18 l=1u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l32 lab=vb}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l33 lab=vrst}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l34 lab=vss}
-T {vrst follower, 40 uA} 40 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 300 0 0 {name=M19 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vrst follower, 480 uA: the resets of vint and the dump node move vrst little and briefly} 40 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 300 0 0 {name=M19 l=1u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 270 0 0 {name=l35 lab=vrst}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l36 lab=vn}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l37 lab=vss}
@@ -78,7 +78,7 @@ C {sg13g2_pr/rppd.sym} 1080 300 0 0 {name=R3 w=0.5u l=10u model=rppd body=vss sp
 C {devices/lab_pin.sym} 1080 270 0 0 {name=l41 lab=vrst}
 C {devices/lab_pin.sym} 1080 330 0 0 {name=l43 lab=vaz}
 T {vaz is vrst filtered, so follower mismatch never reaches the output level} 1120 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 300 0 0 {name=C1 model=cap_cmim w=23.2e-6 l=23.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 270 0 0 {name=l49 lab=vaz}
 C {devices/lab_pin.sym} 1800 330 0 0 {name=l50 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 300 0 0 {name=M20 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -211,13 +211,13 @@ C {devices/lab_pin.sym} 2140 1200 0 0 {name=l142 lab=az_b}
 C {devices/lab_pin.sym} 2180 1230 0 0 {name=l143 lab=gl}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1200 0 0 {name=M30 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2540 1170 0 0 {name=l145 lab=dump}
+C {devices/lab_pin.sym} 2540 1170 0 0 {name=l145 lab=dx}
 C {devices/lab_pin.sym} 2500 1200 0 0 {name=l146 lab=gate_b}
 C {devices/lab_pin.sym} 2540 1230 0 0 {name=l147 lab=o}
 C {devices/lab_pin.sym} 2540 1200 0 0 {name=l148 lab=vss}
 T {steering, NMOS and PMOS in each path} 2560 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M39 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=l149 lab=dump}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l149 lab=dx}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l150 lab=gate}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l151 lab=o}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l152 lab=vdd}
@@ -235,7 +235,7 @@ T {PMOS sized for the net injection at vint} 760 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 1500 0 0 {name=C5 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1470 0 0 {name=l161 lab=dump}
 C {devices/lab_pin.sym} 1080 1530 0 0 {name=l162 lab=vss}
-T {3 pF dump keeps the early-pulse leak near 2%} 1120 1420 0 0 0.2 0.2 {}
+T {3 pF dump keeps the early-pulse leak near 2%; it is reset to vrst with vint and cut from o while the transconductor auto-zeroes} 1120 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1500 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 1470 0 0 {name=l163 lab=vint}
 C {devices/lab_pin.sym} 1420 1500 0 0 {name=l164 lab=rst}
@@ -258,3 +258,56 @@ T {wire to the comparator} 2560 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l175 lab=vrst}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M40 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 0 0 {name=l201 lab=dump}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l202 lab=rst_b}
+C {devices/lab_pin.sym} 20 2130 0 0 {name=l203 lab=dx}
+C {devices/lab_pin.sym} 20 2100 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2100 0 0 {name=M41 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 2130 0 0 {name=l205 lab=dump}
+C {devices/lab_pin.sym} 340 2100 0 0 {name=l206 lab=rst}
+C {devices/lab_pin.sym} 380 2070 0 0 {name=l207 lab=dx}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=l208 lab=vdd}
+T {dump path open while reset and auto-zero are asserted} 40 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2100 0 0 {name=M42 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 2070 0 0 {name=l209 lab=dump}
+C {devices/lab_pin.sym} 700 2100 0 0 {name=l210 lab=rst}
+C {devices/lab_pin.sym} 740 2130 0 0 {name=l211 lab=vrst}
+C {devices/lab_pin.sym} 740 2100 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2100 0 0 {name=M43 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2130 0 0 {name=l213 lab=dump}
+C {devices/lab_pin.sym} 1060 2100 0 0 {name=l214 lab=rst_b}
+C {devices/lab_pin.sym} 1100 2070 0 0 {name=l215 lab=vrst}
+C {devices/lab_pin.sym} 1100 2100 0 0 {name=l216 lab=vdd}
+T {dump node reset to vrst with vint, so no frame inherits its charge} 760 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2100 0 0 {name=M44 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2070 0 0 {name=l217 lab=cz}
+C {devices/lab_pin.sym} 1420 2100 0 0 {name=l218 lab=rst}
+C {devices/lab_pin.sym} 1460 2130 0 0 {name=l219 lab=o}
+C {devices/lab_pin.sym} 1460 2100 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2100 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2130 0 0 {name=l221 lab=cz}
+C {devices/lab_pin.sym} 1780 2100 0 0 {name=l222 lab=rst_b}
+C {devices/lab_pin.sym} 1820 2070 0 0 {name=l223 lab=o}
+C {devices/lab_pin.sym} 1820 2100 0 0 {name=l224 lab=vdd}
+T {1 pF on o while it auto-zeroes, in place of the dump node; it holds the same level every frame} 1480 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=C9 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l225 lab=cz}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l226 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 360 2400 0 0 {name=C10 model=cap_cmim w=46.5e-6 l=46.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 2370 0 0 {name=l227 lab=vb}
+C {devices/lab_pin.sym} 360 2430 0 0 {name=l228 lab=vss}
+T {3.2 pF to vss and 0.8 pF to vdd on the follower gate: the reset currents do not reach the bias line, and vrst follows vdd as vint does} 400 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 2400 0 0 {name=C12 model=cap_cmim w=23.2e-6 l=23.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 2370 0 0 {name=l301 lab=vb}
+C {devices/lab_pin.sym} 720 2430 0 0 {name=l302 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1080 2400 0 0 {name=C13 model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 2370 0 0 {name=l303 lab=vaz}
+C {devices/lab_pin.sym} 1080 2430 0 0 {name=l304 lab=vdd}
+T {vaz: 0.8 pF to vss and 0.2 pF to vdd, the same share as vb} 1120 2320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2400 0 0 {name=M46 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2370 0 0 {name=l305 lab=vint}
+C {devices/lab_pin.sym} 1420 2400 0 0 {name=l306 lab=gate_b}
+C {devices/lab_pin.sym} 1460 2430 0 0 {name=l307 lab=vint}
+C {devices/lab_pin.sym} 1460 2400 0 0 {name=l308 lab=vss}
+T {dummy for the vint steering NMOS: it takes back the charge that M31 leaves on vint when the gate closes} 1480 2320 0 0 0.2 0.2 {}

@@ -91,6 +91,63 @@ Noise bench fell back to a transient operating point
    With the transconductor's gates held only through 1 Mohm, gmin and source stepping failed at ss_cold. A 1 Tohm
    shunt on every node (rshunt) lets the operating point converge and leaves the figure unchanged to 0.01 uV.
 
+Frames remembered the one before
+   With quiet frames between, the zero frame after a 30 mV echo read -11.0 mV at tt and -14.4 to -17.3 mV at ss_hot
+   after the early and late echoes. Two things carried the frame over. The reset of a large vint went into vrst,
+   whose 40 uA follower slewed and recovered with a time constant of about 4 ns, and vaz (vrst through 5 kohm and
+   1 pF) passed the tail on into the auto-zero. And the 3 pF dump node, which holds the charge of every echo outside
+   the window (15 mV after the early echo at ss_hot) and the output's charge when the gate closes, sat inside the
+   auto-zero loop: the loop started far from rest, kicked the squarer's outputs through the 1 pF coupling capacitor,
+   and was still settling when auto-zero ended (0.6 mV left across the gates, which the window integrates to
+   about -9 mV). Now the dump node is cut from the output while reset is asserted and is reset to vrst with vint,
+   and the output carries a 1 pF capacitor of its own during auto-zero (C9), which starts from the same level every
+   frame. Reset is released only after the auto-zero switches are open (the driver takes reset through an OR with
+   the auto-zero phase), so that the output cannot pull the stored gate voltage when the dump node joins it. The
+   follower runs at 480 uA (96 um, the replica's density), and its gate has 4 pF, without which the reset current
+   coupled through the follower's gate capacitance into the replica's 50 kohm node and came back as a slow tail.
+   An integrator-only probe (46 fC into the dump node and 46 fC into vint before auto-zero, ss_hot) moved the next
+   window from -14.7 mV to -1.0 mV. A 2 pF capacitor on vn as well made the chain's operating point fail at ss_cold,
+   and it was dropped.
+
+Dummies switched before their switches, and the gate's phases were skewed
+   Each complement came one inverter ahead of its true phase, and only the true phase carried the 10 fF wire: the
+   gate's phases were 80 ps apart at ss_cold and auto-zero's 56 ps, so the half-size dummies turned on before the
+   switches they cancel had turned off. Each switch's two phases now come from a cross-coupled pair of NOR2 cells
+   through equal buf_2 cells into equal loads (both phases carry the wire), with the feedback taken at the far end
+   of each wire, so a phase rises only after the other has fallen at the switches. The dead time is that of the
+   pair and holds at every corner: the dummies turn on after the auto-zero switches open, and the two NMOS
+   steering devices are never on together.
+
+Gate-close injection with non-overlapping phases
+   With the phases of the gate non-overlapping, the vint-side NMOS opens before the dump side closes, and its
+   channel charge fell on vint: the silent frame read -5.3 mV at tt and -4.8 mV at ff_hot (the PMOS width barely
+   moves it, 0.15 to 0.5 mV per um). A 0.7 um NMOS dummy on vint, driven by gate_b, takes the charge back: -0.6,
+   +0.2 and +0.6 mV at tt, ss_cold and ff_hot (1 um gave +1.4 to +2.8 mV, 2 um +7.7 to +10 mV).
+
+Operating point failed at ss_cold with the cross-coupled drivers
+   With the NOR pairs in the drivers and the new integrator together (either alone converged), dynamic and true
+   gmin stepping and source stepping failed at ss_cold and the transient operating point stopped on a too-small time
+   step. rx_channel now gives .nodeset hints for the driver nodes in the state that every chain bench starts in
+   (auto-zero and reset asserted, gate closed), and dynamic gmin stepping converges at every corner.
+
+Supply ripple moved the silent frames
+   With 20 mV peak to peak of ripple at 10 MHz, vrst moved about 3 mV at ss_cold, because the replica that sets the
+   follower's gate takes its current from a PMOS mirror on vdd whose gate lags vdd, and vaz lagged vrst by another
+   5 ns; the held vint, on the other hand, follows vdd through the PMOS wells on it and the comparator's input
+   capacitance (a 10 mV step moved a held vint by 1.2 mV relative to vrst). The follower's gate capacitance is now
+   split 3.2 pF to vss and 0.8 pF to vdd, and vaz's 1 pF 0.8 pF to vss and 0.2 pF to vdd, so that vrst, vaz and the
+   threshold (vrst + 15 mV) follow vdd by about the share that the integrator's output does. An integrator-only
+   probe at ss_cold, 10 mV supply step, change of the silent window:
+
+   ================================  ==========  ===================  ======================
+   step at                           before (mV)  both splits 0.12     now, 0.2 (mV)
+   ================================  ==========  ===================  ======================
+   during auto-zero                  -4.57       -1.59                +0.15
+   after auto-zero, before the gate  +1.13       +0.38                -0.06
+   in the window                     +3.60       +2.92                +2.45
+   after the window, before strobe   +1.20       +0.80                +0.60
+   ================================  ==========  ===================  ======================
+
 Comparator
 ----------
 
