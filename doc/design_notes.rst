@@ -139,14 +139,93 @@ Supply ripple moved the silent frames
    threshold (vrst + 15 mV) follow vdd by about the share that the integrator's output does. An integrator-only
    probe at ss_cold, 10 mV supply step, change of the silent window:
 
-   ================================  ==========  ===================  ======================
-   step at                           before (mV)  both splits 0.12     now, 0.2 (mV)
-   ================================  ==========  ===================  ======================
-   during auto-zero                  -4.57       -1.59                +0.15
-   after auto-zero, before the gate  +1.13       +0.38                -0.06
-   in the window                     +3.60       +2.92                +2.45
-   after the window, before strobe   +1.20       +0.80                +0.60
-   ================================  ==========  ===================  ======================
+   ================================  ========  ========  =========
+   supply step of 10 mV              no split  0.12      0.2 (now)
+   ================================  ========  ========  =========
+   during auto-zero                  -4.57     -1.59     +0.15
+   after auto-zero, before the gate  +1.13     +0.38     -0.06
+   in the window                     +3.60     +2.92     +2.45
+   after the window, before strobe   +1.20     +0.80     +0.60
+   ================================  ========  ========  =========
+
+   The share to vdd is the same on vb and on vaz in each column; "no split" is the new follower with all of its
+   gate capacitance to vss. The window itself still moves with vdd, through the PMOS output cascode's well on o.
+
+Chain figures after these changes
+   ``signoff sim`` with no mismatch samples, on the schematics, D = 4, W = 2 for gating and squarelaw, D = 1 for
+   detect and overload:
+
+   ==================================  =======  =======  =======  =======  =======
+   figure                              tt       ss_cold  ss_hot   ff_cold  ff_hot
+   ==================================  =======  =======  =======  =======  =======
+   gating.memory_mv (was -11.0 at tt)  -1.90    -0.66    -0.26    -2.92    -0.30
+   gating.zero_mv                      -0.57    +0.16    +0.34    -1.41    +0.58
+   gating.leak_pct                     2.79     2.47     2.47     3.21     3.82
+   detect.errors                       0        0        0        0        0
+   detect.margin_mv                    24.5     7.17     10.1     39.5     19.0
+   detect.silent_mv                    -0.47    +0.24    +0.45    -1.28    +0.68
+   overload.errors                     0        0        0        0        0
+   overload.margin_mv                  22.7     5.17     8.54     38.1     17.7
+   squarelaw.error_db                  0.11     0.36     0.24     0.14     0.48
+   squarelaw.vint30_mv                 354      194      210      497      279
+   ==================================  =======  =======  =======  =======  =======
+
+   The conversion at tt is 1.3% below the 359 mV it was. The least detect margin fell from 8.1 to 7.2 mV at ss_cold
+   because the silent frame there moved from +1.6 to +0.2 mV. Power with the gate open is 11.4 mW at tt (10.9 mW
+   before; the follower's 480 uA and the drivers), and the auto-zero loop's phase margin is 71 to 79 degrees.
+   ff_cold's memory figure is within 0.1 mV of its bound: most of it is that corner's pedestal (-1.4 mV).
+
+Pedestal against switch skew (make skew-sweep)
+   benches/skew.sp runs the detect pattern at ss_cold with a resistor after each switch driver (1.5 kohm on every
+   phase, as a wire would add), and moves one phase at a time about 20 ps later by a larger resistor; a phase 20 ps
+   late is its complement 20 ps early, so the six runs cover +/-20 ps on each switch. The bench prints each phase's
+   delay from its driver to its switches.
+
+   =====================  ===================  =========  =========  ======
+   phase moved            its delay (ps)       silent_mv  margin_mv  errors
+   =====================  ===================  =========  =========  ======
+   none                   2 to 18 (all six)    +0.23      7.16       0
+   az (switch)            3.9 to 25.0          +0.26      7.19       0
+   az_b (dummies)         2.0 to 21.3          +0.23      7.15       0
+   rst                    18.2 to 37.8         +0.24      7.17       0
+   rst_b                  17.0 to 36.4         +0.23      7.15       0
+   gate                   12.1 to 31.4         +0.19      7.12       0
+   gate_b                 13.3 to 32.9         +0.26      7.19       0
+   =====================  ===================  =========  =========  ======
+
+   20 ps on any phase moves the pedestal by 0.04 mV or less, against about 1.6 mV (0.08 mV per ps) with the
+   inverter-pair drivers: the cross-coupled pairs keep the order of the edges at the switches, and the phases' own
+   delays no longer set it.
+
+Headroom of the stacked devices (make headroom)
+   |Vds| - |Vdsat| in mV from PSP's vds and vdss at two operating points of benches/headroom.sp: the auto-zero state,
+   where the loop holds o at the level every window starts from (left five columns), and o forced 0.4 V above vrst
+   with the gates held at their auto-zeroed voltages (right five; above the 30 mV output at every corner but
+   ff_cold). A negative figure is a device out of saturation by PSP's vdss. The transconductor's sizes are as
+   before; only the follower is new.
+
+   ========  ==================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+   device    role                   tt   ss_c   ss_h   ff_c   ff_h     tt   ss_c   ss_h   ff_c   ff_h
+   ========  ==================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+   M10       PMOS tail             112     66    -32    243    122    112     66    -32    243    122
+   M11       PMOS tail             112     66    -33    243    122    112     66    -33    243    122
+   M1        input pair            366    314    344    392    426    366    314    344    392    426
+   M2        input pair            366    314    345    392    427    366    314    345    392    427
+   M35       NMOS cascode           63    203     26     59   -116     63    203     26     59   -116
+   M36       NMOS cascode           63    204     25     59   -117     63    204     25     59   -117
+   M3        NMOS mirror            29    -20     44     32     85     29    -20     44     32     85
+   M4        NMOS mirror            30    -20     45     32     86     30    -20     45     32     86
+   M5        NMOS mirror            48    -14     58     55    141     48    -14     58     55    141
+   M37       NMOS cascode          407    344    231    565    425    407    344    231    565    425
+   M8        NMOS mirror (out)      29    -28     42     33    117     49    -11     66     51    140
+   M24       NMOS cascode (out)     65     70      9    100     38    452    457    393    488    424
+   M38       PMOS cascode          108    245     87     91    -69    108    245     87     91    -69
+   M6        PMOS mirror            62     26     61     70    101     62     26     61     70    101
+   M7        PMOS mirror (out)      70     31     67     81    120     60     23     48     72    101
+   M25       PMOS cascode (out)    456    525    316    562    322     63    132    -73    169    -67
+   M18       vrst follower         633    655    489    749    552    633    655    489    749    552
+   M19       vrst sink             206    140    173    235    282    206    140    173    235    282
+   ========  ==================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
 Comparator
 ----------

@@ -135,3 +135,48 @@ Changes after the plan
      - The auto-zero level is taken from vrst through a resistor, and the mirrors are longer. vrst rises to 0.29 to
        0.53 V over the corners (the plan had 0.25 to 0.35 V), which the swing at the strongest corner still holds.
      - detect (rows pedestal_budget and drift_budget, silent_mv per sample)
+
+Chain review: integrator and switch drivers
+-------------------------------------------
+
+The review of the first chain ran its failing cases on the schematics (D = 4, W = 2 unless said). The rows below are
+the integrator's and the switch drivers' share; the figures after each fix are in doc/design_notes.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The zero frame after a 30 mV echo read -11.0 mV at tt, and -14.4 and -16.8 mV after the early and late echoes
+       at ss_hot: the reset of the large vint moved vrst and, through vaz, the auto-zero level, and the 3 pF dump node
+       inside the auto-zero loop was still settling when auto-zero ended.
+     - blocks detection after strong echoes
+     - The dump node is cut from the output and reset to vrst with vint; the output holds a 1 pF capacitor of its
+       own while it auto-zeroes; reset is released after the auto-zero switches open; the vrst follower runs at
+       480 uA with 4 pF on its gate.
+     - gating at every corner (row frame_memory, memory_mv; row gating, leak_pct)
+   * - K2
+     - After a 100 mV echo the next 10 mV echo gave 17.6 mV at tt and missed at ss_cold and ss_hot.
+     - blocks detection after an overload
+     - As K1: no node keeps the overload's charge into the next frame.
+     - overload at every corner (row overload_recovery)
+   * - K3
+     - 20 mV peak to peak of 10 MHz ripple cost two of eight echoes at ss_cold and lifted silent frames to 8.6 to
+       11.8 mV: vrst and vaz lagged vdd while the held vint followed it.
+     - blocks detection with a noisy supply
+     - The follower's gate capacitance and vaz's capacitor are split between vss and vdd, so that vrst, vaz and the
+       threshold follow vdd by about the share that vint does.
+     - ripple at every corner (row ripple_detection); make ripple-sweep at ss_cold sets its frequency
+   * - K4
+     - Each switch's complement came one inverter ahead of its true phase, which alone carried the 10 fF wire: 80 ps
+       of skew on the gate at ss_cold (about 0.08 mV of pedestal per ps) and 56 ps on auto-zero, whose half-size
+       dummies then switched before the switches they cancel.
+     - loses margin (pedestal)
+     - Each switch's phases come from a cross-coupled NOR2 pair through equal buf_2 cells into equal loads, with the
+       feedback from the far ends; a 0.7 um dummy on vint takes back the charge of the steering NMOS.
+     - detect (row pedestal_budget); make skew-sweep at ss_cold (each phase 20 ps late)

@@ -61,7 +61,10 @@ make          # netlists the schematics, builds the sequencer for d_cosim, runs 
 make check    # the project's own tests, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make check` is the test command, and it is what CI (`.ci/run`) runs. While designing, one bench runs at one corner
+`make check` is the test command, and it is what CI (`.ci/run`) runs. Three runs stay outside CI and are recorded in
+doc/design_notes.rst: `make ripple-sweep` (detection with supply ripple from 1 to 200 MHz at ss_cold), `make
+skew-sweep` (the detect pattern at ss_cold with each switch phase 20 ps late) and `make headroom` (Vds - Vdsat of the
+integrator's stacked devices at the five corners); the last two use benches/outside_ci.toml. While designing, one bench runs at one corner
 with `signoff sim signoff/radar_rx.toml BENCH --corner tt` (add `--samples 0` to skip mismatch samples).
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator,
