@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim sequencer flow headroom test check crossed clean
+.PHONY: all build netlist cosim sequencer flow test check clean crossed ripple-sweep skew-sweep headroom
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -60,16 +60,6 @@ flow: rtl/rx_sequencer.sv flow/config.mk flow/constraint.sdc flow/figures.tcl sc
 	  openroad -exit -no_init flow/figures.tcl > $(FLOW_WORK)/figures.log 2>&1 || { cat $(FLOW_WORK)/figures.log; exit 1; }
 	grep -E '^[a-z_]+ = ' $(FLOW_WORK)/figures.log
 
-# margins above saturation of the stacked devices in the LNA, squarer and bias, at every corner (not part of check)
-CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-
-headroom: netlist
-	@mkdir -p build/scratch
-	@printf 'include = "signoff/radar_rx.toml"\n\n[[bench]]\nname = "headroom"\ndeck = "benches/headroom.sp"\n' \
-	  > build/scratch/headroom.toml
-	@for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim build/scratch/headroom.toml headroom --corner $$corner --samples 0 | head -1; done
-
 test:
 	tclsh tests/run.tcl
 
@@ -77,6 +67,31 @@ test:
 check: build test
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# runs outside CI, recorded in doc/design_notes.rst
+
+# detection with 20 mV peak to peak of supply ripple at ss_cold, at eight frequencies from 1 to 200 MHz;
+# benches/ripple.sp keeps the weakest
+RIPPLE_HZ := 1e6,2e6,5e6,10e6,20e6,50e6,100e6,200e6
+
+ripple-sweep: build
+	$(SIGNOFF) sim signoff/radar_rx.toml ripple --corner ss_cold --samples 0 --at ripple_hz=$(RIPPLE_HZ)
+
+# the detect pattern at ss_cold with each switch phase in turn 20 ps later than its complement, by a larger wire
+# resistance after its driver (benches/skew_channel.spice; 1.5 kohm on every phase gives 2 to 18 ps, and the
+# values below add about 20 ps to the one phase at ss_cold, which the bench prints), and with none moved (1.5 kohm
+# everywhere), two runs at a time
+SKEWED := skew_az=9.3k skew_az_b=16.7k skew_rst=3.15k skew_rst_b=3.27k skew_gate=3.97k skew_gate_b=3.75k
+
+skew-sweep: build
+	printf '%s\n' skew_az=1.5k $(SKEWED) | xargs -P 2 -I SETTING sh -c 'setting=SETTING; \
+	  $(SIGNOFF) sim benches/outside_ci.toml skew --corner ss_cold --samples 0 --at $$setting \
+	    --out build/signoff/skew_$${setting%%=*}$$(test $$setting = skew_az=1.5k && echo _none)'
+
+# Vds - Vdsat of the stacked devices of every block at the five corners
+headroom: build
+	$(SIGNOFF) sim benches/outside_ci.toml headroom_frontend headroom_integrator headroom_comparator --samples 0 -j 2 \
+	  --out build/headroom
 
 # crossed corners, kept out of signoff/ so that CI does not run them; one short bench for each block
 CROSSINGS := ss_bcs_cold,ff_wcs_cold,ff_hot_1v08,ss_cold_1v32
