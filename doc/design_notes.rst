@@ -140,6 +140,89 @@ Kickback at the fast corners
    1.02 mV at ff_wcs_cold (0.95 mV at ff_cold). Latch inputs of 4 um halve the coupling and bring it to 0.70 mV
    there, at the price of 25 ps more decision time at ss_cold.
 
+The table gives the comparator as it now stands, from the schematic with the bias cell's ib_cmp. Margins are
+Vds - Vdsat in mV from the headroom bench (``signoff sim benches/crossed/crossed.toml headroom --schematic``), and
+the gain is the preamplifier's at 1 MHz. Kickback and the decision time at 1 mV overdrive come from the offset bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vrst (mV)
+     - ib_cmp (uA)
+     - MT1
+     - MA1, MA2
+     - MC1, MC2
+     - MT2
+     - MA3, MA4
+     - Gain
+     - Kickback (mV)
+     - Decision (ps)
+   * - tt
+     - 390
+     - 9.7
+     - 247
+     - 126
+     - 227
+     - 420
+     - 222
+     - 12.8
+     - 0.49
+     - 419
+   * - ss_cold
+     - 286
+     - 6.5
+     - 210
+     - 72
+     - 317
+     - 338
+     - 307
+     - 10.2
+     - 0.32
+     - 817
+   * - ss_hot
+     - 385
+     - 9.2
+     - 106
+     - 110
+     - 199
+     - 263
+     - 210
+     - 11.0
+     - 0.29
+     - 729
+   * - ff_cold
+     - 407
+     - 11.0
+     - 381
+     - 140
+     - 223
+     - 570
+     - 206
+     - 14.8
+     - 0.72
+     - 265
+   * - ff_hot
+     - 526
+     - 14.7
+     - 251
+     - 196
+     - 100
+     - 480
+     - 108
+     - 14.6
+     - 0.60
+     - 279
+
+With an ideal 16 uA sink in place of the bias cell (a scratch run of the headroom bench) the least margins at
+ff_hot are 82 mV (MC1) and 103 mV (MA3), and MT1 keeps 39 mV at ss_hot, where the bias cell gives 9.2 uA. With
+8 uA at ss_cold MA1 keeps 69 mV and the gain is 13.5.
+
+Over 30 mismatch samples at tt (offset bench) the untrimmed offset is 1.19 mV sigma (-2.24 to 2.07 mV), the
+kickback at most 0.50 mV and the decision at 1 mV overdrive at most 430 ps. vrst itself spreads by 14 mV sigma
+between samples. In the chain the detect bench at tt still sees no error, with 25.6 mV of margin and 468 ps from
+strobe to dout.
+
 Bias
 ----
 
@@ -180,3 +263,140 @@ Operating point failed in every chain bench
 Input peak read 13 times too high
    The energy-based peak at rf_in included the pin's DC level (the drop across the input coil). The bench
    now takes the DC level off first.
+
+Crossed corners
+---------------
+
+The five locked corners pair slow transistors with slow passives and fast with fast. The specification's supply and
+temperature ranges also allow crossings, and we run four of them outside the locked set. They are defined in
+``benches/crossed/crossed.toml``, which includes the project's configuration and stays out of signoff/, so CI never
+runs them. ``make crossed`` runs each block's shortest bench once at every crossing, two simulations at a time (about
+ten minutes). The passives (resistors, capacitors and bipolars) take one kit corner together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - Passives
+     - Supply
+     - Temperature
+     - Reason for the ends
+   * - ss_bcs_cold
+     - ss
+     - bcs
+     - 1.08 V
+     - -10 C
+     - Low gm and low resistance give the least gain in every resistor-loaded stage. ss_cold already holds the
+       least LNA gain, detect margin, headroom and comparator speed, so the crossing takes its supply and temperature.
+   * - ff_wcs_cold
+     - ff
+     - wcs
+     - 1.32 V
+     - -10 C
+     - High gm and high resistance give the most gain and the largest drops across the loads. ff_cold already holds
+       the gain maximum and the top of the square law.
+   * - ff_hot_1v08
+     - ff
+     - bcs
+     - 1.08 V
+     - 85 C
+     - Fast and hot transistors, with the most bias current and leakage, at the least supply.
+   * - ss_cold_1v32
+     - ss
+     - wcs
+     - 1.32 V
+     - -10 C
+     - Slow and cold transistors, with the least current, at the most supply.
+
+The first run was made on the schematic at commit 5def532, before the changes to the bias, LNA, squarer and
+integrator that are being made beside it, and will be repeated once those are merged. Rows are the locked ones,
+and for the comparator the project's budgets (kickback under 1 mV, decision at 1 mV overdrive within 3 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Crossing
+     - Figures
+     - Rows
+   * - LNA
+     - frontend
+     - ss_bcs_cold
+     - S11 -14.9 dB, gain 12.70 to 12.84 dB, NF 3.45 dB
+     - met
+   * -
+     -
+     - ff_wcs_cold
+     - S11 -15.2 dB, gain 14.27 to 14.90 dB, NF 3.05 dB
+     - met
+   * -
+     -
+     - ff_hot_1v08
+     - S11 -15.2 dB, gain 13.87 to 14.01 dB, NF 3.93 dB
+     - met
+   * -
+     -
+     - ss_cold_1v32
+     - S11 -15.1 dB, gain 13.57 to 14.08 dB, NF 3.20 dB
+     - met
+   * - bias
+     - startup
+     - all four
+     - settling 0.12 to 0.15 us (0.155 us at ff_hot_1v08)
+     - met
+   * -
+     - bias
+     - all four
+     - loop gain 0.47 to 0.51 (0.51 at ss_bcs_cold)
+     - met
+   * - integrator
+     - loops
+     - all four
+     - phase margin 76.4 to 83.0 deg (76.4 deg at ff_hot_1v08)
+     - met
+   * - comparator
+     - offset
+     - ss_bcs_cold
+     - vrst 292 mV, kickback 0.33 mV, decision 804 ps
+     - met
+   * -
+     -
+     - ff_wcs_cold
+     - vrst 401 mV, kickback 0.70 mV, decision 271 ps
+     - met
+   * -
+     -
+     - ff_hot_1v08
+     - vrst 436 mV, kickback 0.42 mV, decision 410 ps
+     - met
+   * -
+     -
+     - ss_cold_1v32
+     - vrst 355 mV, kickback 0.53 mV, decision 418 ps
+     - met
+   * - squarer and integrator
+     - overload
+     - ss_bcs_cold
+     - the 10 mV echo after the 100 mV one is missed, margin -1.2 mV, silent frame -1.1 mV
+     - overload_recovery missed
+   * -
+     -
+     - ff_wcs_cold
+     - no error, margin 26.3 mV, silent frame -1.4 mV
+     - met
+   * -
+     -
+     - ff_hot_1v08
+     - no error, margin 7.8 mV, silent frame -1.7 mV
+     - met
+   * -
+     -
+     - ss_cold_1v32
+     - no error, margin 8.5 mV, silent frame -1.4 mV
+     - met
+
+The offset rows need mismatch samples and are left out of this run, which takes the nominal offset (0.04 mV at
+every crossing). The miss at ss_bcs_cold is the recovery from overload that is still open at the locked corners.
+At the same commit the overload bench also misses at ss_cold, by 6.9 mV.
