@@ -334,7 +334,7 @@ Kickback at the fast corners
    there, at the price of 25 ps more decision time at ss_cold.
 
 The table gives the comparator as it now stands, from the schematic with the bias cell's ib_cmp. Margins are
-Vds - Vdsat in mV from the headroom bench (``signoff sim benches/crossed/crossed.toml headroom --schematic``), and
+Vds - Vdsat in mV from the headroom bench (``signoff sim benches/outside_ci.toml headroom_comparator --schematic``), and
 the gain is the preamplifier's at 1 MHz. Kickback and the decision time at 1 mV overdrive come from the offset bench.
 
 .. list-table::
