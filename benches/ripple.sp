@@ -1,8 +1,8 @@
 radar_rx ripple: detect with 20 mV peak to peak of ripple on the supply
 
 * D = 1, W = 2: the gate spans 2 to 6 ns after tx, and an echo 3.3 ns after tx is a chest at 0.5 m
-* ripple at the frequency where detection is weakest (make ripple-sweep)
-.param ripple_pp=20m ripple_hz=10meg
+* ripple at the frequency where detection is weakest in make ripple-sweep at ss_cold (100 MHz, doc/design_notes.rst)
+.param ripple_pp=20m ripple_hz=100meg
 .param delay_code=1 width_code=1
 .csparam stop=758n
 

@@ -175,6 +175,28 @@ Chain figures after these changes
    before; the follower's 480 uA and the drivers), and the auto-zero loop's phase margin is 71 to 79 degrees.
    ff_cold's memory figure is within 0.1 mV of its bound: most of it is that corner's pedestal (-1.4 mV).
 
+Detection against the ripple frequency (make ripple-sweep)
+   The detect pattern with 20 mV peak to peak of supply ripple at ss_cold, eight frequencies, after the changes above:
+
+   =========  ======  =========  =========
+   ripple     errors  margin_mv  silent_mv
+   =========  ======  =========  =========
+   1 MHz      0       6.94       0.87
+   2 MHz      0       6.61       1.02
+   5 MHz      0       4.09       3.40
+   10 MHz     0       1.27       5.80
+   20 MHz     0       6.86       4.84
+   50 MHz     0       3.67       5.35
+   100 MHz    1       -1.34      8.63
+   200 MHz    1       -0.15      7.32
+   =========  ======  =========  =========
+
+   100 MHz is the weakest, and benches/ripple.sp now runs there. At 10 MHz, where the review found two misses and
+   silent frames at 8.6 to 11.8 mV, every corner now detects (margin 1.3 mV at ss_cold, 3.5 at ss_hot, 18.2 at tt,
+   35.7 at ff_cold, 14.7 at ff_hot; silent frames 4.5 to 6.6 mV). From 50 MHz up the window itself moves with vdd
+   (through the PMOS output cascode's well on o, the supply-step probe's "in the window" row), which the split
+   capacitors do not follow, and one echo in eight is lost at ss_cold: ripple_detection is not met there yet.
+
 Pedestal against switch skew (make skew-sweep)
    benches/skew.sp runs the detect pattern at ss_cold with a resistor after each switch driver (1.5 kohm on every
    phase, as a wire would add), and moves one phase at a time about 20 ps later by a larger resistor; a phase 20 ps
