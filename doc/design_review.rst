@@ -170,8 +170,9 @@ the integrator's and the switch drivers' share; the figures after each fix are i
        11.8 mV: vrst and vaz lagged vdd while the held vint followed it.
      - blocks detection with a noisy supply
      - The follower's gate capacitance and vaz's capacitor are split between vss and vdd, so that vrst, vaz and the
-       threshold follow vdd by about the share that vint does.
-     - ripple at every corner (row ripple_detection); make ripple-sweep at ss_cold sets its frequency
+       threshold follow vdd by about the share that vint does. Met at 10 MHz at every corner; from 50 MHz up the
+       window itself moves with vdd and one echo in eight is lost at ss_cold (open).
+     - ripple at every corner (row ripple_detection), now at 100 MHz, the weakest of make ripple-sweep at ss_cold
    * - K4
      - Each switch's complement came one inverter ahead of its true phase, which alone carried the 10 fF wire: 80 ps
        of skew on the gate at ss_cold (about 0.08 mV of pedestal per ps) and 56 ps on auto-zero, whose half-size
