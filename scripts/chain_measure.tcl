@@ -111,12 +111,14 @@ proc chain::detect {frames pulses} {
     set misses 0
     set false_fires 0
     set margin {}
+    set echo {}
     set silent {}
     foreach frame $frames pulse $pulses {
         set hit [dict get $frame hit]
         if {$pulse} {
             if {!$hit} {incr misses}
             lappend margin [dict get $frame over_threshold]
+            lappend echo [dict get $frame over_reset]
         } else {
             if {$hit} {incr false_fires}
             lappend silent [dict get $frame over_reset]
@@ -130,6 +132,7 @@ proc chain::detect {frames pulses} {
         misses $misses \
         false_fires $false_fires \
         margin_mv [expr {1e3 * [tcl::mathfunc::min {*}$margin]}] \
+        echo_mv [expr {1e3 * [tcl::mathfunc::min {*}$echo]}] \
         silent_mv [expr {1e3 * [tcl::mathfunc::max {*}$silent]}]]
 }
 

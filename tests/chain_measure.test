@@ -85,6 +85,19 @@ test detect-worst-both-orders {margin is the least and silent the largest, whate
         [format %.1f [dict get $forward silent_mv]] [format %.1f [dict get $backward silent_mv]]
 } -result {20.0 20.0 5.0 5.0}
 
+
+test detect-echo-both-orders {echo is the least vint above vrst of the echo frames alone, whatever the order} -body {
+    set frames {}
+    foreach {above over} {0.040 0.055 0.020 0.035 0.030 0.045} {
+        lappend frames [dict create over_threshold $above over_reset $over hit 1]
+    }
+    foreach {above over} {-0.013 0.002 -0.010 0.005} {
+        lappend frames [dict create over_threshold $above over_reset $over hit 0]
+    }
+    set forward [chain::detect $frames {1 1 1 0 0}]
+    set backward [chain::detect [lreverse $frames] {0 0 1 1 1}]
+    list [format %.1f [dict get $forward echo_mv]] [format %.1f [dict get $backward echo_mv]]
+} -result {35.0 35.0}
 test detect-plan-mismatch {frames and plan of different lengths fail} -body {
     chain::detect [list [dict create over_threshold 0 over_reset 0 hit 0]] {1 0}
 } -returnCodes error -match glob -result {1 frames measured for 2 planned}
