@@ -61,11 +61,19 @@ make          # netlists the schematics, builds the sequencer for d_cosim, runs 
 make check    # the project's own tests, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`make check` is the test command, and it is what CI (`.ci/run`) runs. Three runs stay outside CI and are recorded in
-doc/design_notes.rst: `make ripple-sweep` (detection with supply ripple from 1 to 200 MHz at ss_cold), `make
-skew-sweep` (the detect pattern at ss_cold with each switch phase 20 ps late) and `make headroom` (Vds - Vdsat of the
-integrator's stacked devices at the five corners); the last two use benches/outside_ci.toml. While designing, one bench runs at one corner
+`make check` is the test command, and it is what CI (`.ci/run`) runs. While designing, one bench runs at one corner
 with `signoff sim signoff/radar_rx.toml BENCH --corner tt` (add `--samples 0` to skip mismatch samples).
+
+Four runs stay outside CI, and their results are recorded in doc/design_notes.rst:
+
+| Target | What it runs |
+|---|---|
+| `make ripple-sweep` | detection with 20 mV peak to peak of supply ripple from 1 to 200 MHz at ss_cold |
+| `make skew-sweep` | the detect pattern at ss_cold with each switch phase in turn 20 ps late |
+| `make headroom` | Vds - Vdsat of every stacked device of every block at the five corners |
+| `make crossed` | each block's shortest bench at the four crossed corners of benches/crossed/crossed.toml |
+
+The first three use benches/outside_ci.toml, which CI does not read.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, xschem, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh with tcllib, make and g++, and
@@ -94,9 +102,9 @@ Larger codes are clamped and flagged on `clamped`. The first frame starts one cy
 | lna | xschem | rf_in outp outn ib_lna vdd vss |
 | squarer | xschem | ap an bp bn outp outn ib_sq vdd vss |
 | integrator | xschem | inp inn az az_b rst rst_b gate gate_b vint vrst ib_int vdd vss |
-| comparator | xschem | vinp vinn clk dout dout_b vdd vss |
-| bias | xschem | ib_lna ib_sq ib_int vdd vss |
-| rx_core | SPICE | ap an bp bn az az_b rst rst_b gate gate_b strobe vth vint vrst dout dout_b ib_sq ib_int vdd vss |
+| comparator | xschem | vinp vinn clk dout dout_b ib_cmp vdd vss |
+| bias | xschem | ib_lna ib_sq ib_int ib_cmp vdd vss |
+| rx_core | SPICE | ap an bp bn az az_b rst rst_b gate gate_b strobe vth vint vrst dout dout_b ib_sq ib_int ib_cmp vdd vss |
 | rx_channel | SPICE, the top level | rf_in vth vrst clk clk_buf az rst gate strobe dout vdd vss |
 | rx_sequencer | SystemVerilog | clk rst_n en delay[3:0] width[2:0] cmp tx az int_rst gate strobe hit hit_valid clamped |
 
