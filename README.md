@@ -73,7 +73,7 @@ Four runs stay outside CI, and their results are recorded in doc/design_notes.rs
 | `make headroom` | Vds - Vdsat of every stacked device of every block at the five corners |
 | `make crossed` | each block's shortest bench at the four crossed corners of benches/crossed/crossed.toml |
 
-The first three use benches/outside_ci.toml, which CI does not read.
+`make skew-sweep` and `make headroom` use benches/outside_ci.toml, which CI does not read.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, xschem, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh with tcllib, make and g++, and
