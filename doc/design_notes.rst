@@ -306,6 +306,14 @@ Degenerated mirrors lowered the noise only with the conversion
    15.8. Referred to the gates the noise fell only 7% (268 to 249 uV), and each rail lost 66 mV of swing, so
    the change was not kept.
 
+Larger coupling capacitors lowered the noise but lengthened the memory
+   With the coupling capacitors C3 and C4 at 2 pF instead of 1 pF (36.8 um square), the noise held at the end of
+   auto-zero fell from 154 to 110 uV at tt and the complete estimate from 4.09 to 3.58 mV, with the gate-to-vint
+   gain unchanged (15.8) and the auto-zero loop's crossover down from 74 to 53 MHz (phase margin 86 degrees). But
+   the slower loop carried more of each frame into the next: at ff_cold the zero frames after 30 mV echoes read
+   -3.69 mV (zero frame -1.78 mV), outside the 3 mV pedestal budget, so the change was not kept. It needs the
+   pedestal at ff_cold re-centred first.
+
 Comparator
 ----------
 
