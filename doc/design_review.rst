@@ -136,11 +136,13 @@ Changes after the plan
        0.53 V over the corners (the plan had 0.25 to 0.35 V), which the swing at the strongest corner still holds.
      - detect (rows pedestal_budget and drift_budget, silent_mv per sample)
 
-Chain review: integrator and switch drivers
--------------------------------------------
+Review of the first chain
+------------------------
 
-The review of the first chain ran its failing cases on the schematics (D = 4, W = 2 unless said). The rows below are
-the integrator's and the switch drivers' share; the figures after each fix are in doc/design_notes.rst.
+The first chain met every row on schematic, and was then reviewed by running it where it is weak: frames after
+strong echoes, an overload, a supply with ripple, skewed switch phases, the complete noise and the crossed corners.
+Each case was run on the schematics with ``signoff sim`` (chain benches at D = 4, W = 2 unless said). The figures
+after each fix are in doc/design_notes.rst, and the rows are judged by every ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -151,33 +153,71 @@ the integrator's and the switch drivers' share; the figures after each fix are i
      - Severity
      - Fix
      - Covered by
-   * - K1
-     - The zero frame after a 30 mV echo read -11.0 mV at tt, and -14.4 and -16.8 mV after the early and late echoes
-       at ss_hot: the reset of the large vint moved vrst and, through vaz, the auto-zero level, and the 3 pF dump node
-       inside the auto-zero loop was still settling when auto-zero ended.
+   * - F1
+     - The noise estimate left out what the gates hold when auto-zero ends: about 160 uV across the coupling
+       capacitors, times a gate-to-vint gain near 17 over the window, adds 2.8 mV to the 3.8 mV in the window
+       at tt, 4.8 mV in all against 2.5 mV in the threshold budget.
+     - loses margin
+     - The noise bench estimates both parts from .noise and a simulated gain, and prints each. The LNA gain rose and
+       the integrating capacitor grew, which lowered the estimate to 3.1 to 5.1 mV over the corners. Still open.
+     - noise at every corner (rows integrator_noise, noise_budget, pending); three attempts in the design notes
+   * - F2
+     - The zero frame after a 30 mV echo read -11.0 mV at tt and down to -16.8 mV at ss_hot: the reset of a large
+       vint moved vrst and the auto-zero level, and the dump node was still settling inside the auto-zero loop.
+       The gating bench's early echo followed the in-gate one, so this memory hid most of the leak.
      - blocks detection after strong echoes
-     - The dump node is cut from the output and reset to vrst with vint; the output holds a 1 pF capacitor of its
-       own while it auto-zeroes; reset is released after the auto-zero switches open; the vrst follower runs at
-       480 uA with 4 pF on its gate.
-     - gating at every corner (row frame_memory, memory_mv; row gating, leak_pct)
-   * - K2
+     - The dump node is cut from the output and reset to vrst with vint, the output holds a capacitor of its own
+       while it auto-zeroes, reset is released after the auto-zero switches open, and the vrst follower is stiff.
+       Each outside echo of the gating bench now follows a zero frame.
+     - gating at every corner (rows frame_memory and gating)
+   * - F3
      - After a 100 mV echo the next 10 mV echo gave 17.6 mV at tt and missed at ss_cold and ss_hot.
      - blocks detection after an overload
-     - As K1: no node keeps the overload's charge into the next frame.
+     - As F2: no node keeps an echo's charge into the next frame.
      - overload at every corner (row overload_recovery)
-   * - K3
-     - 20 mV peak to peak of 10 MHz ripple cost two of eight echoes at ss_cold and lifted silent frames to 8.6 to
-       11.8 mV: vrst and vaz lagged vdd while the held vint followed it.
+   * - F4
+     - 20 mV peak to peak of 10 MHz ripple on vdd cost two of eight echoes at ss_cold and lifted silent frames to
+       8.6 to 11.8 mV, because vrst and the auto-zero level lagged vdd while the held vint followed it.
      - blocks detection with a noisy supply
-     - The follower's gate capacitance and vaz's capacitor are split between vss and vdd, so that vrst, vaz and the
-       threshold follow vdd by about the share that vint does. Met at 10 MHz at every corner; from 50 MHz up the
-       window itself moves with vdd and one echo in eight is lost at ss_cold (open).
-     - ripple at every corner (row ripple_detection), now at 100 MHz, the weakest of make ripple-sweep at ss_cold
-   * - K4
-     - Each switch's complement came one inverter ahead of its true phase, which alone carried the 10 fF wire: 80 ps
-       of skew on the gate at ss_cold (about 0.08 mV of pedestal per ps) and 56 ps on auto-zero, whose half-size
-       dummies then switched before the switches they cancel.
+     - The follower's gate capacitance and the auto-zero level's capacitor are split between vss and vdd, so that
+       vrst, the auto-zero level and the threshold follow vdd by the share that vint does. Met at 10 MHz. Above
+       50 MHz the window itself still moves with vdd.
+     - ripple at every corner at the weakest frequency of make ripple-sweep (row ripple_detection)
+   * - F5
+     - The conversion spread over the corners was -5.6 / +3.3 dB around tt, and the 8.1 mV detect margin at
+       ss_cold was about 1.7 sigma of the complete noise.
+     - loses margin
+     - The bias sums a current that follows kT/q over rppd and a nearly flat one, so every block's current tracks
+       its loads, and the LNA gain rose. The least margin rose to 10 mV (ss_hot), but the spread is still about
+       -5 / +3 dB, because no current referenced to a kit resistor can make up for mobility and the passives
+       together at ss_hot. A replica loop is the next step.
+     - detect and squarelaw at every corner (rows detect_margin, conversion_10mv, conversion_30mv; goal
+       margin_over_noise)
+   * - F6
+     - Each switch's complement came one inverter ahead of its true phase, which alone carried the wire: 80 ps of
+       skew on the gate at ss_cold, about 0.08 mV of pedestal per ps, and the auto-zero dummies switched before the
+       switches they cancel.
      - loses margin (pedestal)
-     - Each switch's phases come from a cross-coupled NOR2 pair through equal buf_2 cells into equal loads, with the
-       feedback from the far ends; a 0.7 um dummy on vint takes back the charge of the steering NMOS.
+     - Each switch's phases come from a cross-coupled NOR2 pair through equal buffers into equal loads, with the
+       feedback from the far ends, so a phase rises only after the other has fallen at the switches.
      - detect (row pedestal_budget); make skew-sweep at ss_cold (each phase 20 ps late)
+   * - F7
+     - The bias followed process and temperature far more than the loads: the LNA drew 4.9 to 11.8 mA, its
+       cascodes sat below saturation at ff_hot, and the comparator's own rhigh reference gave 21 to 64 uA of
+       preamplifier tail, with its cascodes out of saturation at ff_hot.
+     - loses margin (power, kickback)
+     - One bias cell feeds every block, the comparator included, the LNA's cascode gates come from a replica, and
+       the comparator's tails are sized for the bias current.
+     - make headroom (Vds - Vdsat of every stacked device at the five corners, in the design notes); frontend,
+       power and offset (rows comparator_kickback, comparator_decision)
+   * - F8
+     - The offset bench drove the comparator at 0.3 V, while it decides at vrst (0.29 to 0.53 V over the corners).
+     - loses coverage
+     - The offset bench takes its common mode from the integrator cell's own vrst at each corner.
+     - offset (rows offset_budget, comparator_offset; vcm_mv printed)
+   * - X1
+     - The locked corners never cross process with the passives or with the supply.
+     - loses coverage
+     - Four crossings (slow MOS with fast passives, fast MOS with slow ones, fast and hot at 1.08 V, slow and cold
+       at 1.32 V) are run outside CI, one short bench for each block.
+     - make crossed (benches/crossed/crossed.toml), table in the design notes
