@@ -558,94 +558,94 @@ ten minutes). The passives (resistors, capacitors and bipolars) take one kit cor
      - -10 C
      - Slow and cold transistors, with the least current, at the most supply.
 
-The first run was made on the schematic at commit 5def532, before the changes to the bias, LNA, squarer and
-integrator that are being made beside it, and will be repeated once those are merged. Rows are the locked ones,
-and for the comparator the project's budgets (kickback under 1 mV, decision at 1 mV overdrive within 3 ns).
+A first run on the schematic at commit 5def532, before the bias, LNA, squarer and integrator changes of this round,
+missed one row: after the 100 mV echo the 10 mV echo was missed at ss_bcs_cold (margin -1.2 mV), the same
+overload recovery that then failed at ss_cold too. The integrator's reset of the dump node and its own auto-zero
+capacitor mended both. The run below is on the schematic of the merged design at commit 12ef431 (``make crossed``).
+Rows are the locked ones, and for the comparator the project's budgets (rows comparator_kickback and
+comparator_decision). Every row is met.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Bench
-     - Crossing
-     - Figures
-     - Rows
-   * - LNA
-     - frontend
+   * - Bench
+     - Figure
      - ss_bcs_cold
-     - S11 -14.9 dB, gain 12.70 to 12.84 dB, NF 3.45 dB
-     - met
-   * -
-     -
      - ff_wcs_cold
-     - S11 -15.2 dB, gain 14.27 to 14.90 dB, NF 3.05 dB
-     - met
-   * -
-     -
      - ff_hot_1v08
-     - S11 -15.2 dB, gain 13.87 to 14.01 dB, NF 3.93 dB
-     - met
-   * -
-     -
      - ss_cold_1v32
-     - S11 -15.1 dB, gain 13.57 to 14.08 dB, NF 3.20 dB
-     - met
+   * - frontend
+     - S11 (dB)
+     - -14.7
+     - -15.3
+     - -15.3
+     - -14.8
+   * -
+     - gain (dB)
+     - 14.60 to 15.08
+     - 14.64 to 15.95
+     - 14.64 to 15.33
+     - 14.63 to 15.85
+   * -
+     - NF at 4 GHz (dB)
+     - 3.11
+     - 2.92
+     - 3.76
+     - 2.95
+   * - startup
+     - settling (us)
+     - 0.58
+     - 0.39
+     - 0.23
+     - 0.61
    * - bias
-     - startup
-     - all four
-     - settling 0.12 to 0.15 us (0.155 us at ff_hot_1v08)
-     - met
+     - loop gain
+     - 0.36
+     - 0.34
+     - 0.32
+     - 0.35
+   * - loops
+     - phase margin (deg)
+     - 72.7
+     - 82.6
+     - 73.3
+     - 81.6
+   * - offset
+     - vrst (mV)
+     - 340
+     - 412
+     - 415
+     - 402
    * -
-     - bias
-     - all four
-     - loop gain 0.47 to 0.51 (0.51 at ss_bcs_cold)
-     - met
-   * - integrator
-     - loops
-     - all four
-     - phase margin 76.4 to 83.0 deg (76.4 deg at ff_hot_1v08)
-     - met
-   * - comparator
-     - offset
-     - ss_bcs_cold
-     - vrst 292 mV, kickback 0.33 mV, decision 804 ps
-     - met
+     - kickback (mV)
+     - 0.31
+     - 0.70
+     - 0.44
+     - 0.52
    * -
-     -
-     - ff_wcs_cold
-     - vrst 401 mV, kickback 0.70 mV, decision 271 ps
-     - met
+     - decision at 1 mV (ps)
+     - 776
+     - 268
+     - 403
+     - 411
+   * - overload
+     - errors
+     - 0
+     - 0
+     - 0
+     - 0
    * -
-     -
-     - ff_hot_1v08
-     - vrst 436 mV, kickback 0.42 mV, decision 410 ps
-     - met
+     - margin of the 10 mV echo (mV)
+     - 20.3
+     - 32.7
+     - 15.6
+     - 29.0
    * -
-     -
-     - ss_cold_1v32
-     - vrst 355 mV, kickback 0.53 mV, decision 418 ps
-     - met
-   * - squarer and integrator
-     - overload
-     - ss_bcs_cold
-     - the 10 mV echo after the 100 mV one is missed, margin -1.2 mV, silent frame -1.1 mV
-     - overload_recovery missed
-   * -
-     -
-     - ff_wcs_cold
-     - no error, margin 26.3 mV, silent frame -1.4 mV
-     - met
-   * -
-     -
-     - ff_hot_1v08
-     - no error, margin 7.8 mV, silent frame -1.7 mV
-     - met
-   * -
-     -
-     - ss_cold_1v32
-     - no error, margin 8.5 mV, silent frame -1.4 mV
-     - met
+     - silent frame after it (mV)
+     - -0.15
+     - -2.24
+     - -0.15
+     - -1.50
 
 The offset rows need mismatch samples and are left out of this run, which takes the nominal offset (0.04 mV at
-every crossing). The miss at ss_bcs_cold is the recovery from overload that is still open at the locked corners.
-At the same commit the overload bench also misses at ss_cold, by 6.9 mV.
+every crossing).
