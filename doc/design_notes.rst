@@ -236,31 +236,74 @@ Headroom of the stacked devices (make headroom)
    |Vds| - |Vdsat| in mV from PSP's vds and vdss at two operating points of benches/headroom_integrator.sp: the auto-zero state,
    where the loop holds o at the level every window starts from (left five columns), and o forced 0.4 V above vrst
    with the gates held at their auto-zeroed voltages (right five; above the 30 mV output at every corner but
-   ff_cold). A negative figure is a device out of saturation by PSP's vdss. The transconductor's sizes are as
-   before; only the follower is new.
+   ff_cold). A negative figure is a device out of saturation by PSP's vdss. The figures are for the merged
+   channel (bias cell's ib_int, squarer at its level), one run per corner with no mismatch samples.
 
    ========  ==================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
    device    role                   tt   ss_c   ss_h   ff_c   ff_h     tt   ss_c   ss_h   ff_c   ff_h
    ========  ==================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
-   M10       PMOS tail             112     66    -32    243    122    112     66    -32    243    122
-   M11       PMOS tail             112     66    -33    243    122    112     66    -33    243    122
-   M1        input pair            366    314    344    392    426    366    314    344    392    426
-   M2        input pair            366    314    345    392    427    366    314    345    392    427
-   M35       NMOS cascode           63    203     26     59   -116     63    203     26     59   -116
-   M36       NMOS cascode           63    204     25     59   -117     63    204     25     59   -117
-   M3        NMOS mirror            29    -20     44     32     85     29    -20     44     32     85
-   M4        NMOS mirror            30    -20     45     32     86     30    -20     45     32     86
-   M5        NMOS mirror            48    -14     58     55    141     48    -14     58     55    141
-   M37       NMOS cascode          407    344    231    565    425    407    344    231    565    425
-   M8        NMOS mirror (out)      29    -28     42     33    117     49    -11     66     51    140
-   M24       NMOS cascode (out)     65     70      9    100     38    452    457    393    488    424
-   M38       PMOS cascode          108    245     87     91    -69    108    245     87     91    -69
-   M6        PMOS mirror            62     26     61     70    101     62     26     61     70    101
-   M7        PMOS mirror (out)      70     31     67     81    120     60     23     48     72    101
-   M25       PMOS cascode (out)    456    525    316    562    322     63    132    -73    169    -67
-   M18       vrst follower         633    655    489    749    552    633    655    489    749    552
-   M19       vrst sink             206    140    173    235    282    206    140    173    235    282
+   M10       PMOS tail              97      1    -44    239    183     97      1    -44    239    183
+   M11       PMOS tail              97      1    -44    239    183     97      1    -44    239    183
+   M1        input pair            375    355    350    394    390    375    355    350    394    390
+   M2        input pair            376    356    352    394    390    376    356    352    394    390
+   M35       NMOS cascode           61    191     22     58   -105     61    191     22     58   -105
+   M36       NMOS cascode           60    190     20     58   -105     60    190     20     58   -105
+   M3        NMOS mirror            33     -5     49     32     75     33     -5     49     32     75
+   M4        NMOS mirror            33     -4     50     33     75     33     -4     50     33     75
+   M5        NMOS mirror            51      1     62     55    126     51      1     62     55    126
+   M37       NMOS cascode          399    313    224    563    458    399    313    224    563    458
+   M8        NMOS mirror (out)      33    -10     47     34     98     53      8     72     52    122
+   M24       NMOS cascode (out)     72     99     12    102     13    460    488    396    490    398
+   M38       PMOS cascode          105    234     83     90    -59    105    234     83     90    -59
+   M6        PMOS mirror            65     39     65     70     91     65     39     65     70     91
+   M7        PMOS mirror (out)      73     44     70     81    109     62     34     48     73     97
+   M25       PMOS cascode (out)    439    451    302    558    393     45     57    -85    164      1
+   M18       vrst follower         617    588    477    745    617    617    588    477    745    617
+   M19       vrst sink             217    187    180    238    239    217    187    180    238    239
    ========  ==================  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+   The stack has little room at 1.08 V. The tail, the input pair's source-gate voltage, the output mirror and
+   its cascode all hang on vrst, because the gates auto-zero to it and o starts every window from it. The next
+   table gives, from the same runs, the range of vrst in which each group would just stay saturated (zero
+   margin) and the two cascode windows (the mirror's Vgs less both saturation voltages), in mV:
+
+   ==============================================  =====  =====  =====  =====  =====
+   limit                                              tt   ss_c   ss_h   ff_c   ff_h
+   ==============================================  =====  =====  =====  =====  =====
+   vrst as it is                                     403    342    394    410    474
+   highest vrst for the tails (vdd - Vsg1 - Vdsat)   499    343    349    649    657
+   highest vrst for M25 with o at vrst + 0.4 V       513    437    365    649    575
+   lowest vrst for M8 and M24                        297    252    334    274    363
+   M3 and M35 window                                  93    187     70     91    -30
+   M6 and M38 window                                 170    273    148    161     32
+   ==============================================  =====  =====  =====  =====  =====
+
+   At ss_hot the tail, the input pair, M8 and M24 need 1.064 V of the 1.08 V supply, so no vrst gives each of
+   them 50 mV. vrst is set by 10 uA in R1 and sits 45 mV above the tails' limit there. About 0.2 V has to come
+   out of that path (tails and input pair at a lower Vdsat and Vsg, or less current), and vrst should then come
+   from a replica of M8 and M24 rather than from a resistor. At ff_hot the two cascode windows are too narrow for
+   any cascode bias, so the mirrors need a larger Vgs - Vdsat there.
+
+Cascode bias did not follow the mirrors (tried, not adopted)
+   vcn comes from M21, a 2 um by 5 um diode at 10 uA in strong inversion, whose Vgs rises with temperature while
+   the cascodes' falls. vcn is 0.58 V at ss_cold and 0.65 V at ss_hot and ff_hot, which puts the mirrors in triode
+   at ss_cold and M35 and M36 at ff_hot. We tried a replica of the cascodes at their density (4 um by 0.3 um)
+   on 36 um of rppd, so that vcn is a cascode Vgs plus about 0.2 V. In the headroom bench the least NMOS margin
+   rose from -105 to -24 mV (M35 at ff_hot), the mirrors at ss_cold from -10 to +12 mV and M24 at ss_hot from 12
+   to 59 mV, but M3 and M8 fell to 0 to 2 mV at ss_hot and M3 from 33 to 16 mV at tt. The noise bench gave 4031
+   uV at tt and 5077 at ff_hot (4086 and 5082 before), and 3186 at ss_cold against 3059, since the conversion
+   there rises once the mirrors are saturated. A longer resistor gives M3 and M8 more margin but raises the
+   ff_hot noise (5127 uV with 38 um) for the same reason. At tt the chain was unchanged (detect margin 27.6 mV,
+   silent frames -0.61 mV, vint30 378 mV), and at ss_cold the detect margin rose from about 7 to 16.5 mV (silent
+   frames -0.12 mV). The gating bench at ff_cold, however, lost its frame memory bound (-3.33 mV, from -2.92 mV,
+   against +/-3 mV), so M21 stays as it is. The pedestal there (zero_mv) moved from -1.41 to -1.67 mV. vcn sets
+   the mirrors' drain voltages, which M8's 2% trim was chosen for, so a new cascode bias will need that trim set
+   again.
+
+   Halving the NMOS mirrors (16 um) and doubling their cascodes (96 um), with an 8 um replica on 46 um of rppd,
+   opens the M3 and M35 window at ff_hot to about 30 mV, and every NMOS margin is then at least 5 mV (M35 at
+   ff_hot). The gate-to-vint gain of the noise bench falls by 11% at tt (14.0 against 15.8), however, which is
+   beyond the 5% allowed for the conversion.
 
 Integrated output over the swing at ff_cold
    With the LNA's gain 1 dB higher at tt, the squarer's output for a given echo rose by a factor of 1.21 at tt,
