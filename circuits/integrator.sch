@@ -305,9 +305,9 @@ C {sg13g2_pr/cap_cmim.sym} 1080 2400 0 0 {name=C13 model=cap_cmim w=11.6e-6 l=11
 C {devices/lab_pin.sym} 1080 2370 0 0 {name=l303 lab=vaz}
 C {devices/lab_pin.sym} 1080 2430 0 0 {name=l304 lab=vdd}
 T {vaz: 0.8 pF to vss and 0.2 pF to vdd, the same share as vb} 1120 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2400 0 0 {name=M46 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2400 0 0 {name=M46 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 2370 0 0 {name=l305 lab=vint}
 C {devices/lab_pin.sym} 1420 2400 0 0 {name=l306 lab=gate_b}
 C {devices/lab_pin.sym} 1460 2430 0 0 {name=l307 lab=vint}
 C {devices/lab_pin.sym} 1460 2400 0 0 {name=l308 lab=vss}
-T {dummy for the vint steering NMOS: it takes back the charge that M31 leaves on vint when the gate closes} 1480 2320 0 0 0.2 0.2 {}
+T {dummy for the vint steering NMOS: it takes back the charge that M31 leaves on vint when the gate closes; 0.8 um centres the pedestal of frames after strong echoes at ff_cold} 1480 2320 0 0 0.2 0.2 {}

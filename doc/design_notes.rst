@@ -324,6 +324,13 @@ Conversion spread still beyond 3 dB
    needs a replica loop, for example one that holds a copy of the integrator's degenerated pair at a Gm set by
    a resistor.
 
+Frames after strong echoes sat low at ff_cold
+   With the larger integrating capacitor and the new bias, every zero frame that followed a 30 mV echo (early,
+   late or in the gate) read about 1.6 mV below the first zero frame at ff_cold, and with that corner's -1.69 mV
+   pedestal the gating bench gave memory_mv -3.34 mV, outside the 3 mV budget. We have not found the path of that
+   1.6 mV yet. The dummy on vint grew from 0.7 to 0.8 um, which moves every pedestal up by about 0.55 mV: memory_mv
+   is now -2.78 mV at ff_cold, -1.60 at ff_hot and -1.69 at tt (gating, schematic).
+
 Noise
 -----
 
