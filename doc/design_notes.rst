@@ -165,8 +165,9 @@ Supply ripple moved the silent frames
    gate capacitance to vss. The window itself still moves with vdd, through the PMOS output cascode's well on o.
 
 Chain figures after these changes
-   ``signoff sim`` with no mismatch samples, on the schematics, D = 4, W = 2 for gating and squarelaw, D = 1 for
-   detect and overload:
+   ``signoff sim`` with no mismatch samples, on the schematics with these integrator and driver changes alone (the
+   bias, LNA and squarer as they were before this round), D = 4, W = 2 for gating and squarelaw, D = 1 for detect
+   and overload. The merged design's figures are in README.
 
    ==================================  =======  =======  =======  =======  =======
    figure                              tt       ss_cold  ss_hot   ff_cold  ff_hot
