@@ -332,6 +332,27 @@ Frames after strong echoes sat low at ff_cold
    1.6 mV yet. The dummy on vint grew from 0.7 to 0.8 um, which moves every pedestal up by about 0.55 mV: memory_mv
    is now -2.78 mV at ff_cold, -1.60 at ff_hot and -1.69 at tt (gating, schematic).
 
+Conversion spread and detect margin over the corners
+   From the CI run of ``signoff run`` at commit 9e12a1e (schematic, no mismatch). vint at 10 mV is the least
+   vint - vrst of detect's eight echo frames, vint at 30 mV is squarelaw's last frame, and sigma is the complete
+   noise estimate of the noise bench.
+
+   ============================  =======  =======  =======  =======  =======
+   figure                        tt       ss_cold  ss_hot   ff_cold  ff_hot
+   ============================  =======  =======  =======  =======  =======
+   vint at 10 mV (mV)            43.1     31.4     25.4     60.4     43.8
+   against tt (dB)               0        -2.8     -4.6     +2.9     +0.1
+   vint at 30 mV (mV)            378      260      212      534      381
+   against tt (dB)               0        -3.2     -5.0     +3.0     +0.1
+   detect margin (mV)            28.1     16.4     10.4     45.4     28.8
+   complete noise sigma (mV)     4.08     3.06     3.70     4.56     5.08
+   margin over sigma             6.9      5.4      2.8      10.0     5.7
+   ============================  =======  =======  =======  =======  =======
+
+   The spread is now -5.0 / +3.0 dB at 30 mV (-5.6 / +3.3 dB before this round), and the detect margin reaches
+   3 sigma everywhere but ss_hot, where the conversion is lowest. The rows conversion_10mv and conversion_30mv and
+   the goal margin_over_noise stay open until a replica loop holds the conversion at ss_hot.
+
 Noise
 -----
 
