@@ -95,7 +95,7 @@ set supply = "$&vdd_value"
 alter cgate_step = 1e-18
 alter vgate_step pwl = [ 0 0 1 0 ]
 
-* frozen part: auto-zero asserted, reset asserted, output steered to the dump node
+* frozen part: auto-zero and reset asserted, gate closed, as at the end of every auto-zero
 alter vaz dc = $supply
 alter vaz_b dc = 0
 alter vrst dc = $supply
