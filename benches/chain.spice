@@ -1,5 +1,6 @@
 * Chain bench fixture: supply, clock, threshold, sequencer and channel
-* The deck defines delay_code, width_code, ripple_pp, ripple_hz and stop (a .csparam), and the echo voltage on node rf_emf.
+* The deck defines delay_code, width_code, ripple_pp, ripple_hz and stop (a .csparam), the echo voltage on node
+* rf_emf, and on node echo_window a level that is 1 within 2 ns of each echo's centre and 0 elsewhere.
 
 .include circuits/rx_channel.spice
 .include rtl/rx_sequencer_cosim.spice
@@ -29,6 +30,13 @@ vscale scale 0 dc 1
 vac rf_source rf_emf dc 0 ac 1
 rsource rf_source rf_in 50
 
+* time-step pilot: a 7.4 GHz tone, twice the carrier, switched on by echo_window, across 1 pF that nothing else
+* sees; its truncation error holds the time step near 5 ps through each echo, where the gear method would
+* otherwise damp the 3.7 GHz burst, and lets the step grow between echoes
+bpilot pilot 0 v = v(echo_window)*cos(4.6496e10*time)
+rpilot pilot pilot_load 1
+cpilot pilot_load 0 1p
+
 * threshold one fixed offset above the reset level
 vthreshold vth_source vrst 15m
 rthreshold vth_source vth 1k
@@ -45,5 +53,8 @@ ac lin 1 3.7g 3.7g
 let scale_value = 1/mag(v(rf_in))
 alter vscale dc = $&scale_value
 
-tran 0.1n $&stop 0 25p
+* the sequencer's XSPICE bridges would make ngspice cut trtol from 7 to 1 for the whole circuit; the pilot
+* holds the accuracy where the echo needs it, so the circuit keeps ngspice's default
+set xtrtol=7
+tran 0.1n $&stop 0 100p
 .endc

@@ -51,8 +51,9 @@ cdout dout 0 5f
 cdout_b dout_b 0 5f
 
 .control
-* coarse ramp, 1 mV per strobe
-tran 10p 140n
+* coarse ramp, 1 mV per strobe; the ramps need no finer step than 50 ps (the regeneration sets its own), the
+* decision below is timed on 5 ps
+tran 50p 140n
 let vcm_mv = v(vrst)[0] * 1000
 echo "vcm_mv = $&vcm_mv"
 let half = v(vdd)[0] / 2
@@ -71,7 +72,7 @@ alterparam vstart=$start
 alterparam vstop=$stop
 alterparam nstrobe=40
 reset
-tran 10p 332n
+tran 50p 332n
 meas tran tflip when v(dout)=$half rise=1 td=8n
 let tstrobe = 4n + 8n * floor((tflip - 4n) / 8n)
 let tend = tstrobe + 4n

@@ -585,6 +585,44 @@ Input peak read 13 times too high
    The energy-based peak at rf_in included the pin's DC level (the drop across the input coil). The bench
    now takes the DC level off first.
 
+Chain benches took ten minutes a run and read weak echoes low
+   CI took 54 minutes, most of it in detect (up to 621 s a run, 21 runs). In a 200 ns cut of the detect deck at
+   tt, 90% of ngspice's time was device evaluation (about 2.1 ms an iteration for some 230 PSP devices and kit
+   resistors); the digital switch drivers added this round hold a third of the devices, and the time per step rose
+   1.5 times against the chain of commit 17b2ceb. Two settings set the number of steps: the transient's 25 ps
+   maximum step, and trtol, which ngspice cuts from 7 to 1 for the whole circuit because the sequencer enters
+   through XSPICE bridges. Neither gave a converged echo: the gear method damps the 3.7 GHz burst unless the step is
+   a few ps, and with trtol = 1 the step through a weak echo is longer than through a strong one, so weak echoes
+   were damped more. The same cut (four 10 mV echo frames, vint - vrst at each strobe, mean of frames 2 to 4, tt,
+   schematic; times with up to five other runs beside it):
+
+   ===========================================  ========  ======  ==========
+   settings                                     vint_mv   steps   time (s)
+   ===========================================  ========  ======  ==========
+   trtol 1, max step 25 ps (the benches' own)   43.08     16645   140
+   trtol 1, max step 10 ps                      43.56     25894   160
+   trtol 7, max step 25 ps                      39.45     11650   82
+   trtol 7, max step 10 ps                      43.54     21731   112
+   trtol 7, max step 5 ps                       44.25     41345   209
+   trtol 7, max step 100 ps, pilot              44.22     11524   110
+   ===========================================  ========  ======  ==========
+
+   The pilot is a 7.4 GHz tone across 1 pF that nothing else sees, switched on within about 2.5 ns of each echo's
+   centre (benches/chain.spice, node echo_window of each deck): its truncation error holds the step near 5 ps
+   through every echo, weak or strong, and lets it grow between echoes, where the clock's edges set about 30 steps
+   a ns. Every chain bench now runs with it and keeps ngspice's default trtol of 7 (``set xtrtol=7``). The echo
+   figures rose with the accuracy: at tt detect's echo_mv from 43.1 to 44.1 mV and squarelaw's vint30 from 378 to
+   381 mV, and the square-law error from 0.15 to 0.34 dB, because the old steps under-read the 3 mV echo by 7% and
+   the 30 mV echo by 1%; at ss_cold the error is 0.96 dB (0.73 before). Frames without an echo moved by 0.03 mV
+   or less, and a run with the pilot on in every frame, echo or not, gave the same figures. A full detect run at tt
+   took 281 s with six others beside it, against 488 s alone before. The conversion rows keep the bounds they
+   were given from tt's old figures (42.7 and 378 mV).
+
+   The offset bench's two ramps now step at 50 ps (10 ps before) and its decision stays on 5 ps: offset, vcm and
+   power are unchanged at tt and kickback reads 0.498 mV instead of 0.488 mV; the run takes 67 s instead of 146 s.
+   The ripple bench runs five echo frames and five silent ones instead of eight of each: at 100 MHz a frame is 4.8
+   periods of the ripple, so five frames already meet it at every phase they met before.
+
 Crossed corners
 ---------------
 

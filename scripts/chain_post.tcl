@@ -16,7 +16,9 @@ set table [chain::read_table [file join $folder chain.txt] {time strobe hit_vali
 
 switch -- $bench {
     detect - ripple {
-        set pulses [concat [lrepeat 8 1] [lrepeat 8 0]]
+        # detect: eight echo frames, then eight silent ones; ripple: five of each
+        set half [expr {$bench eq "detect" ? 8 : 5}]
+        set pulses [concat [lrepeat $half 1] [lrepeat $half 0]]
         set frames [chain::frames $table $vdd [llength $pulses]]
         dict for {name value} [chain::detect $frames $pulses] {
             figure $name $value
