@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim sequencer flow test check clean crossed ripple-sweep skew-sweep headroom
+.PHONY: all build netlist cosim sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -95,6 +95,10 @@ skew-sweep: build build/skew/skew_chain.spice
 headroom: build
 	$(SIGNOFF) sim benches/outside_ci.toml headroom_frontend headroom_integrator headroom_comparator --samples 0 -j 2 \
 	  --out build/headroom
+
+# where supply ripple enters the integrator: small-signal, per volt on vdd, at the five corners
+supply-probe: build
+	$(SIGNOFF) sim benches/outside_ci.toml supply_probe --samples 0 -j 2 --out build/supply_probe
 
 # crossed corners, kept out of signoff/ so that CI does not run them; one short bench for each block
 CROSSINGS := ss_bcs_cold,ff_wcs_cold,ff_hot_1v08,ss_cold_1v32

@@ -211,6 +211,34 @@ Detection against the ripple frequency (make ripple-sweep)
    (through the PMOS output cascode's well on o, the supply-step probe's "in the window" row), which the split
    capacitors do not follow, and one echo in eight is lost at ss_cold: ripple_detection is not met there yet.
 
+Ripple is frozen at the end of auto-zero
+   The sentence above blamed the window. benches/supply_probe.sp (``make supply-probe``, outside CI) puts 1 V of ac
+   on vdd, with every switch drive following vdd as the kit buffers do, and reads two figures at each corner: how
+   far the transconductor's gates differ at the end of auto-zero, which the window integrates with a gain of about
+   16, and the short-circuit output current in the window itself. On the schematic of commit 2d70899:
+
+   ============================  =======  =======  =======  =======  =======
+   per volt on vdd               tt       ss_cold  ss_hot   ff_cold  ff_hot
+   ============================  =======  =======  =======  =======  =======
+   gates at 10 MHz (mV)          21.6     24.6     25.7     17.2     19.6
+   gates at 100 MHz (mV)         60.2     62.3     79.2     43.0     43.2
+   o in auto-zero (share)        0.183    0.117    0.186    0.228    0.260
+   vaz (share)                   0.162    0.100    0.145    0.177    0.229
+   window current, 100 MHz (uA)  12.2     32.5     19.4     32.5     27.8
+   ============================  =======  =======  =======  =======  =======
+
+   With 10 mV of 100 MHz ripple, 0.6 mV frozen across the gates at tt becomes about 9.5 mV on vint, which is the
+   swing of the ripple bench's silent frames there (-10.4 to +8.8 mV); the window's own current, 0.12 uA at most,
+   adds no more than about 3 mV. We then held one node at a time to its rail with 1 uF, at tt, in a copy of the
+   probe that is not kept. With the squarer's outputs held to ground the gates differ by only 2.7 mV/V at 10 MHz,
+   so there the squarer's output common mode (its loads hang from vdd) reaches gr, which sits on vaz through a
+   switch and 5 kohm, harder than gl, which the loop drives. At 100 MHz the figure stays at 58 mV/V with the
+   squarer held: o follows vdd through the auto-zero loop, whose crossover is 74 MHz, and vaz follows it through
+   its split capacitor at once, so the two part in phase. Holding the tail's gate, a cascode gate or a gate of
+   vrst's replica leaves it between 42 and 67 mV/V, and holding the LNA's outputs 30 mV/V. A fix has to make the
+   two gates see the supply alike while auto-zero ends: a squarer output common mode held off vdd, or a gr that
+   is driven like gl. It is not built yet, and ripple_detection stays open.
+
 Pedestal against switch skew (make skew-sweep)
    benches/skew.sp runs the detect pattern at ss_cold with a resistor after each switch driver (1.5 kohm on every
    phase, as a wire would add), and moves one phase at a time about 20 ps later by a larger resistor; a phase 20 ps

@@ -72,7 +72,7 @@ make check    # the project's own tests, then signoff run on each configuration 
 `make check` is the test command, and it is what CI (`.ci/run`) runs. While designing, one bench runs at one corner
 with `signoff sim signoff/radar_rx.toml BENCH --corner tt` (add `--samples 0` to skip mismatch samples).
 
-Four runs stay outside CI, and their results are recorded in doc/design_notes.rst:
+Five runs stay outside CI, and their results are recorded in doc/design_notes.rst:
 
 | Target | What it runs |
 |---|---|
@@ -80,8 +80,9 @@ Four runs stay outside CI, and their results are recorded in doc/design_notes.rs
 | `make skew-sweep` | the detect pattern at ss_cold with each switch phase in turn 20 ps late |
 | `make headroom` | Vds - Vdsat of every stacked device of every block at the five corners |
 | `make crossed` | each block's shortest bench at the four crossed corners of benches/crossed/crossed.toml |
+| `make supply-probe` | where supply ripple enters the integrator, small-signal, at the five corners |
 
-`make skew-sweep` and `make headroom` use benches/outside_ci.toml, which CI does not read.
+`make skew-sweep`, `make headroom` and `make supply-probe` use benches/outside_ci.toml, which CI does not read.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator,
 Icarus Verilog, xschem, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh with tcllib, make and g++, and
