@@ -1,6 +1,6 @@
 * Chain bench fixture: supply, clock, threshold, sequencer and channel
 * The deck defines delay_code, width_code, ripple_pp, ripple_hz and stop (a .csparam), the echo voltage on node
-* rf_emf, and on node echo_window a level that is 1 within 2 ns of each echo's centre and 0 elsewhere.
+* rf_emf, and on node echo_window a level that is 1 within about 1.7 ns of each echo's centre and 0 beyond 2.4 ns.
 
 .include circuits/rx_channel.spice
 .include rtl/rx_sequencer_cosim.spice

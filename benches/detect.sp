@@ -9,7 +9,7 @@ radar_rx detect: eight frames with a 10 mV echo 3.3 ns after tx, then eight sile
 .param amplitude=10m first_tx=18.76n frame=48n echo_delay=3.3n
 .func echo(k) {exp(-2.7726*((time-first_tx-k*frame-echo_delay)/1.5n)**2)*cos(2.3248e10*(time-first_tx-k*frame-echo_delay))}
 brf rf_emf 0 v = v(scale)*amplitude*(echo(0)+echo(1)+echo(2)+echo(3)+echo(4)+echo(5)+echo(6)+echo(7))
-.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.5n)**8)}
+.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.0n)**8)}
 bwindow echo_window 0 v = window(0)+window(1)+window(2)+window(3)+window(4)+window(5)+window(6)+window(7)
 
 .include benches/chain.spice

@@ -1,4 +1,4 @@
-radar_rx comparator offset and decision time
+radar_rx comparator offset and decision time, at the integrator's reset level (run by benches/offset.tcl)
 
 .param period=8n
 .param vstart=-8m vstop=8m nstrobe=17
@@ -7,22 +7,9 @@ radar_rx comparator offset and decision time
 vsupply vdd 0 {vdd}
 vsupply_cmp vdd_cmp 0 {vdd}
 
-* reset level: the integrator in reset, as between frames
-vaz az_in 0 {vdd}
-vaz_b az_b_in 0 0
-vrst rst_in 0 {vdd}
-vrst_b rst_b_in 0 0
-vgate gate_in 0 0
-vgate_b gate_b_in 0 {vdd}
-raz az_in az 100
-raz_b az_b_in az_b 100
-rrst rst_in rst 100
-rrst_b rst_b_in rst_b 100
-rgate gate_in gate 100
-rgate_b gate_b_in gate_b 100
-
-* the inputs only reach coupling capacitors, so any level will do
-xintegrator vdd vdd az az_b rst rst_b gate gate_b vint_reset vrst ib_int vdd 0 integrator
+* reset level: the integrator's vrst in reset at this corner and sample, from benches/offset_vrst.sp; the
+* follower that drives vrst is stiff (480 uA), so a source stands in for it here
+vreset_level vrst 0 {vrst_level}
 
 * threshold: vrst plus the offset through 1 kohm
 vthreshold threshold vrst 0
@@ -45,6 +32,7 @@ xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
 * the other blocks' input mirrors
 xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 xsq_mirror ib_sq ib_sq vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
+xint_mirror ib_int ib_int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 
 * sequencer input
 cdout dout 0 5f

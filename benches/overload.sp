@@ -9,7 +9,7 @@ radar_rx overload: a quiet frame, a 100 mV echo, then a 10 mV echo that must fir
 .param first_tx=18.76n frame=48n echo_delay=3.3n
 .func echo(k) {exp(-2.7726*((time-first_tx-k*frame-echo_delay)/1.5n)**2)*cos(2.3248e10*(time-first_tx-k*frame-echo_delay))}
 brf rf_emf 0 v = v(scale)*(100m*echo(1) + 10m*echo(2))
-.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.5n)**8)}
+.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.0n)**8)}
 bwindow echo_window 0 v = window(1)+window(2)
 
 .include benches/chain.spice

@@ -7,7 +7,7 @@ radar_rx power: average supply power of the whole chain while the gate is open, 
 
 .param amplitude=30m echo_centre=76.76n
 brf rf_emf 0 v = v(scale)*amplitude*exp(-2.7726*((time-echo_centre)/1.5n)**2)*cos(2.3248e10*(time-echo_centre))
-bwindow echo_window 0 v = exp(-((time-echo_centre)/2.5n)**8)
+bwindow echo_window 0 v = exp(-((time-echo_centre)/2.0n)**8)
 
 .include benches/chain.spice
 

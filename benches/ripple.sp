@@ -13,7 +13,7 @@ radar_rx ripple: five frames with a 10 mV echo, then five silent ones, with 20 m
 .param amplitude=10m first_tx=18.76n frame=48n echo_delay=3.3n
 .func echo(k) {exp(-2.7726*((time-first_tx-k*frame-echo_delay)/1.5n)**2)*cos(2.3248e10*(time-first_tx-k*frame-echo_delay))}
 brf rf_emf 0 v = v(scale)*amplitude*(echo(0)+echo(1)+echo(2)+echo(3)+echo(4))
-.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.5n)**8)}
+.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.0n)**8)}
 bwindow echo_window 0 v = window(0)+window(1)+window(2)+window(3)+window(4)
 
 .include benches/chain.spice

@@ -454,8 +454,8 @@ Preamplifier gain fell with the tail
 
 Offset measured away from the decision level
    The offset bench drove both inputs at 0.3 V, but the comparator decides at vrst, which is 0.29 to 0.53 V over
-   the corners. The bench now holds the integrator in reset beside the bias cell and places the threshold and the
-   ramp on its vrst, so each corner and mismatch sample is measured at its own reset level (printed as vcm_mv).
+   the corners. The bench now takes vrst from the integrator in reset beside the bias cell and places the threshold
+   and the ramp on it, so each corner and mismatch sample is measured at its own reset level (printed as vcm_mv).
 
 Kickback at the fast corners
    With 8 um latch inputs on the second stage's 20 kohm loads, each strobe lifted pre_n by 345 mV, and through the
@@ -635,7 +635,7 @@ Chain benches took ten minutes a run and read weak echoes low
    trtol 7, max step 100 ps, pilot              44.22     11524   110
    ===========================================  ========  ======  ==========
 
-   The pilot is a 7.4 GHz tone across 1 pF that nothing else sees, switched on within about 2.5 ns of each echo's
+   The pilot is a 7.4 GHz tone across 1 pF that nothing else sees, switched on within about 2 ns of each echo's
    centre (benches/chain.spice, node echo_window of each deck): its truncation error holds the step near 5 ps
    through every echo, weak or strong, and lets it grow between echoes, where the clock's edges set about 30 steps
    a ns. Every chain bench now runs with it and keeps ngspice's default trtol of 7 (``set xtrtol=7``). The echo
@@ -650,6 +650,19 @@ Chain benches took ten minutes a run and read weak echoes low
    power are unchanged at tt and kickback reads 0.498 mV instead of 0.488 mV; the run takes 67 s instead of 146 s.
    The ripple bench runs five echo frames and five silent ones instead of eight of each: at 100 MHz a frame is 4.8
    periods of the ripple, so five frames already meet it at every phase they met before.
+
+   With these, CI took 30 min 14 s (commit f13b36a), detect 333 s a run on average with eight runs side by side.
+   Two more cuts: the pilot's window narrowed from 2.5 to 2 ns around each echo's centre (the echo's amplitude is
+   2% of its peak 1.8 ns off centre), which changed the 166 ns cut's frames by 0.04 mV or less and took 6% of its
+   iterations; and the offset bench now takes vrst from an operating point of the integrator in reset
+   (benches/offset_vrst.sp) and runs the comparator's ramps with a source at that level (benches/offset.tcl runs
+   both), which takes 40 s a run instead of 67 s. Without the follower's output resistance the kickback reads a
+   little higher, 0.500 against 0.498 mV at tt and 0.734 against 0.714 mV at ff_cold.
+
+   We also tried ngspice's default reltol of 1e-3 in the chain benches, with the pilot at 14.8 GHz to keep the
+   echo's steps: the chain ran 1.5 times faster and the echoes moved by 0.1% or less, but every pedestal moved by
+   up to +0.33 mV (detect silent_mv at tt -0.17 to +0.13 mV, gating memory_mv at ff_cold -2.71 to -2.37 mV), which
+   would flatter the frame-memory and pedestal rows, so reltol stays at 1e-4.
 
 Crossed corners
 ---------------

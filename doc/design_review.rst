@@ -180,15 +180,17 @@ after each fix are in doc/design_notes.rst, and the rows are judged by every ``s
        8.6 to 11.8 mV, because vrst and the auto-zero level lagged vdd while the held vint followed it.
      - blocks detection with a noisy supply
      - The follower's gate capacitance and the auto-zero level's capacitor are split between vss and vdd, so that
-       vrst, the auto-zero level and the threshold follow vdd by the share that vint does. Met at 10 MHz. Above
-       50 MHz the window itself still moves with vdd.
-     - ripple at every corner at the weakest frequency of make ripple-sweep (row ripple_detection)
+       vrst, the auto-zero level and the threshold follow vdd by the share that vint does. Met at 10 MHz. At
+       100 MHz the auto-zero still freezes the ripple across the transconductor's gates (make supply-probe), and
+       one echo in five is missed at ss_hot. Still open.
+     - ripple at every corner at the weakest frequency of make ripple-sweep (row ripple_detection, pending);
+       make supply-probe
    * - F5
      - The conversion spread over the corners was -5.6 / +3.3 dB around tt, and the 8.1 mV detect margin at
        ss_cold was about 1.7 sigma of the complete noise.
      - loses margin
      - The bias sums a current that follows kT/q over rppd and a nearly flat one, so every block's current tracks
-       its loads, and the LNA gain rose. The least margin rose to 10 mV (ss_hot), but the spread is still about
+       its loads, and the LNA gain rose. The least margin rose to 11 mV (ss_hot), but the spread is still about
        -5 / +3 dB, because no current referenced to a kit resistor can make up for mobility and the passives
        together at ss_hot. A replica loop is the next step.
      - detect and squarelaw at every corner (rows detect_margin, conversion_10mv, conversion_30mv; goal
