@@ -235,9 +235,11 @@ Ripple is frozen at the end of auto-zero
    switch and 5 kohm, harder than gl, which the loop drives. At 100 MHz the figure stays at 58 mV/V with the
    squarer held: o follows vdd through the auto-zero loop, whose crossover is 74 MHz, and vaz follows it through
    its split capacitor at once, so the two part in phase. Holding the tail's gate, a cascode gate or a gate of
-   vrst's replica leaves it between 42 and 67 mV/V, and holding the LNA's outputs 30 mV/V. A fix has to make the
-   two gates see the supply alike while auto-zero ends: a squarer output common mode held off vdd, or a gr that
-   is driven like gl. It is not built yet, and ripple_detection stays open.
+   vrst's replica leaves it between 42 and 67 mV/V, and holding the LNA's outputs 30 mV/V. Changing vaz alone
+   makes it worse: with 500 ohm instead of 5 kohm from vrst, 4 pF more to vss, or 1 pF more to vdd, the 100 MHz
+   figure is 122, 104 and 282 mV/V, because vaz has to follow vdd by o's share and in o's phase. A fix has to
+   make the two gates see the supply alike while auto-zero ends: a squarer output common mode held off vdd, or a
+   gr that is driven like gl. It is not built yet, and ripple_detection stays open.
 
 Pedestal against switch skew (make skew-sweep)
    benches/skew.sp runs the detect pattern at ss_cold with a resistor after each switch driver (1.5 kohm on every
