@@ -383,6 +383,24 @@ Conversion spread and detect margin over the corners
    3 sigma everywhere but ss_hot, where the conversion is lowest. The rows conversion_10mv and conversion_30mv and
    the goal margin_over_noise stay open until a replica loop holds the conversion at ss_hot.
 
+   The same table from the CI run at commit d33fd40, after the chain benches' finer time step (the design is
+   unchanged; the noise bench is not a chain bench and gives the same sigma):
+
+   ============================  =======  =======  =======  =======  =======
+   figure                        tt       ss_cold  ss_hot   ff_cold  ff_hot
+   ============================  =======  =======  =======  =======  =======
+   vint at 10 mV (mV)            44.2     32.3     26.1     62.0     44.8
+   against tt (dB)               0        -2.7     -4.6     +3.0     +0.1
+   vint at 30 mV (mV)            381      264      215      537      384
+   against tt (dB)               0        -3.2     -5.0     +3.0     +0.1
+   detect margin (mV)            29.2     17.3     11.1     47.0     29.8
+   complete noise sigma (mV)     4.08     3.06     3.70     4.56     5.08
+   margin over sigma             7.1      5.7      3.0      10.3     5.9
+   ============================  =======  =======  =======  =======  =======
+
+   The spread in dB is the same; every margin now reaches 3 sigma at its own corner, ss_hot just (3.00), but the
+   goal divides the least margin by the largest sigma (2.19), and the conversion rows keep their old bounds.
+
 Noise
 -----
 

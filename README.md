@@ -19,7 +19,7 @@ the datasheet, because breathing echoes swing widely with distance and posture.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/radar_rx.toml`, the one that `.ci/run` made on a clean
-clone of commit 9e12a1e (the design as committed here; later commits change documents only). It simulated the
+clone of commit d33fd40 (the design as committed here; later commits change documents only). It simulated the
 schematics of the five leaf cells, the kit's standard cells and the sequencer through d_cosim at the five corners
 (tt 1.2 V 27 C, ss_cold 1.08 V -10 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -10 C, ff_hot 1.32 V 85 C), with 16
 mismatch samples of detect and 30 of the comparator at tt. No layout is drawn yet, and no figure comes from an
@@ -28,14 +28,14 @@ extracted netlist or from a model. The worst value over the corners is given, wi
 | Figure | Specification or budget | Result | Where | Netlist |
 |---|---|---|---|---|
 | Detection errors, 8 echo frames of 10 mV then 8 silent frames | 0 | 0 at every corner and in 16 mismatch samples | all | schematic |
-| Least margin of vint over the threshold with a 10 mV echo | at least 7.5 mV (3 sigma of the budgeted noise) | 10.4 mV (28.1 mV at tt) | ss_hot | schematic |
-| Square-law error, 3 to 30 mV, slope-2 fit | at most 1.5 dB | 0.73 dB (0.15 dB at tt) | ss_cold | schematic |
-| Integrated output at 10 mV, vint - vrst | within 3 dB of tt | missed, 25.4 to 60.4 mV (43.1 mV at tt), -4.6 / +2.9 dB | ss_hot, ff_cold | schematic |
-| Integrated output at 30 mV, vint - vrst | within 3 dB of tt | missed, 212 to 534 mV (378 mV at tt), -5.0 / +3.0 dB | ss_hot, ff_cold | schematic |
+| Least margin of vint over the threshold with a 10 mV echo | at least 7.5 mV (3 sigma of the budgeted noise) | 11.1 mV (29.2 mV at tt) | ss_hot | schematic |
+| Square-law error, 3 to 30 mV, slope-2 fit | at most 1.5 dB | 0.96 dB (0.34 dB at tt) | ss_cold | schematic |
+| Integrated output at 10 mV, vint - vrst | within 3 dB of tt | missed, 26.1 to 62.0 mV (44.2 mV at tt) | ss_hot, ff_cold | schematic |
+| Integrated output at 30 mV, vint - vrst | within 3 dB of tt | missed, 215 to 537 mV (381 mV at tt) | ss_hot, ff_cold | schematic |
 | Gating leak, echo 3 ns outside the window, after a zero frame | below 10% | 3.8% (2.8% at tt) | ff_hot | schematic |
-| Zero frame after a 30 mV echo, vint - vrst | within 3 mV | -2.78 mV (-1.69 mV at tt) | ff_cold | schematic |
-| 10 mV echo after a 100 mV one, and the silent frame after it | 0 errors | 0 errors, least margin 9.0 mV | ss_hot | schematic |
-| Detection with 20 mV peak to peak of 100 MHz ripple on vdd | 0 errors | missed, 2 of 8 echoes (margin -0.27 mV); 0 at the other corners | ss_hot | schematic |
+| Zero frame after a 30 mV echo, vint - vrst | within 3 mV | -2.71 mV (-1.66 mV at tt) | ff_cold | schematic |
+| 10 mV echo after a 100 mV one, and the silent frame after it | 0 errors | 0 errors, least margin 9.7 mV | ss_hot | schematic |
+| Detection with 20 mV peak to peak of 100 MHz ripple on vdd, 5 echo and 5 silent frames | 0 errors | missed, 1 of 5 echoes (0.39 mV over the threshold when measured); 0 at the other corners | ss_hot | schematic |
 | S11, 3.1 to 4.8 GHz | at most -9 dB | -14.0 dB | ss_cold | schematic |
 | Gain, LNA input to squarer input | 12 to 17 dB | 13.5 to 16.2 dB (14.7 to 15.6 dB at tt) | ss_hot, ff_cold | schematic |
 | Noise figure at 4 GHz (stretch) | at most 4.5 dB | 3.94 dB (3.28 dB at tt) | ss_hot | schematic |
@@ -45,20 +45,21 @@ extracted netlist or from a model. The worst value over the corners is given, wi
 | Auto-zero loop phase margin | at least 60 deg | 75.0 deg | ff_hot | schematic |
 | Integrated-output noise, window and frozen at the end of auto-zero, estimate from .noise | quoted | 4.08 mV at tt, 3.06 to 5.08 mV | ff_hot | schematic |
 | Integrated-output noise | at most 2.5 mV (threshold budget) | missed, 5.08 mV | ff_hot | schematic |
-| Least detect margin over the largest noise | at least 3 | missed, 2.0 (2.8 at ss_hot corner by corner) | ss_hot, ff_hot | schematic |
-| Comparator offset at each corner's vrst, untrimmed, 30 mismatch samples at tt | at most 1.5 mV sigma (budget) | 1.26 mV sigma | tt | schematic |
-| Comparator kickback, and decision at 1 mV overdrive | at most 1 mV, 3 ns | 0.72 mV (ff_cold), 790 ps (ss_cold) | | schematic |
-| Silent-frame pedestal, vint - vrst | within 3 mV (budget) | -1.01 mV | ff_cold | schematic |
+| Least detect margin over the largest noise | at least 3 | missed, 2.19 (3.0 at ss_hot corner by corner) | ss_hot, ff_hot | schematic |
+| Comparator offset at each corner's vrst, untrimmed, 30 mismatch samples at tt | at most 1.5 mV sigma (budget) | 1.29 mV sigma | tt | schematic |
+| Comparator kickback, and decision at 1 mV overdrive | at most 1 mV, 3 ns | 0.73 mV (ff_cold), 788 ps (ss_cold) | | schematic |
+| Silent-frame pedestal, vint - vrst | within 3 mV (budget) | -0.93 mV | ff_cold | schematic |
 | Pedestal spread over 16 mismatch samples | at most 1.5 mV sigma (budget) | 0.47 mV | tt | schematic |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | RTL |
 | Sequencer worst setup and hold slack, 5% derate | at least 0 ns | 0.16 ns (slow setup), 0.13 ns (fast hold) | | routed netlist |
 | Routing and antenna violations | 0 | 0 | | routed netlist |
 | Model against transistors, and square law on the model | at most 1 dB, 1.5 dB | not built yet | | |
 
-The pending list, `signoff/pending`, names what is not met or not built and why. CI took 54 min 13 s on 8 cores,
-over its 30-minute aim. Its slowest bench was detect, up to 621 s a run over 21 runs (five corners and 16 mismatch
-samples), against 160 to 173 s a run in the CI run before this round. We have not yet found which change of this
-round costs the time.
+The chain benches of this run hold their time step near 5 ps through each echo (doc/design_notes.rst, "Chain
+benches took ten minutes a run"), which raised the echo figures by 1 to 7% against the run before, most for the
+weakest echoes. The pending list, `signoff/pending`, names what is not met or not built and why. CI took 26 min
+39 s on 8 cores (user time 197 min). Its slowest bench was detect, up to 357 s a run over 21 runs (five corners and
+16 mismatch samples, 105 min of the user time); squarelaw took up to 306 s a run.
 
 ## Use
 
