@@ -661,8 +661,9 @@ Chain benches took ten minutes a run and read weak echoes low
    a ns. Every chain bench now runs with it and keeps ngspice's default trtol of 7 (``set xtrtol=7``). The echo
    figures rose with the accuracy: at tt detect's echo_mv from 43.1 to 44.1 mV and squarelaw's vint30 from 378 to
    381 mV, and the square-law error from 0.15 to 0.34 dB, because the old steps under-read the 3 mV echo by 7% and
-   the 30 mV echo by 1%; at ss_cold the error is 0.96 dB (0.73 before). Frames without an echo moved by 0.03 mV
-   or less, and a run with the pilot on in every frame, echo or not, gave the same figures. A full detect run at tt
+   the 30 mV echo by 1%; at ss_cold the error is 0.96 dB (0.73 before). Frames without an echo moved by 0.1 mV
+   or less (detect's silent frame at ff_cold from -1.01 to -0.93 mV), and a run with the pilot on in every frame,
+   echo or not, moved them by 0.03 mV more. A full detect run at tt
    took 281 s with six others beside it, against 488 s alone before. The conversion rows keep the bounds they
    were given from tt's old figures (42.7 and 378 mV).
 
