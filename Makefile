@@ -78,9 +78,9 @@ ripple-sweep: build
 	$(SIGNOFF) sim signoff/radar_rx.toml ripple --corner ss_cold --samples 0 --at ripple_hz=$(RIPPLE_HZ)
 
 # the detect pattern at ss_cold with each switch phase in turn 20 ps later than its complement, by a larger wire
-# resistance after its driver (the fixture that scripts/skew_fixture.tcl writes from the channel and chain; 1.5 kohm on every phase gives 2 to 18 ps, and the
-# values below add about 20 ps to the one phase at ss_cold, which the bench prints), and with none moved (1.5 kohm
-# everywhere), two runs at a time
+# resistance after its driver (the fixture that scripts/skew_fixture.tcl writes from the channel and chain; 1.5
+# kohm on every phase gives 2 to 18 ps, and the values below add about 20 ps to the one phase at ss_cold, which the
+# bench prints), and with none moved (1.5 kohm everywhere), two runs at a time
 SKEWED := skew_az=9.3k skew_az_b=16.7k skew_rst=3.15k skew_rst_b=3.27k skew_gate=3.97k skew_gate_b=3.75k
 
 build/skew/skew_chain.spice: scripts/skew_fixture.tcl circuits/rx_channel.spice benches/chain.spice
