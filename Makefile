@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
+.PHONY: all build netlist cosim layout sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -26,6 +26,15 @@ build/netlist/%.spice: circuits/%.sch
 
 # the coils are lumped models outside the drawn core, carried with the LNA
 build/netlist/lna.spice: circuits/coil.spice
+
+# the core's layout, drawn in Magic from the kit's device generators; LAYOUT_CELLS=squarer draws one leaf alone
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS ?= squarer integrator comparator rx_core
+
+layout: layout/rx_core.tcl
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_core.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 
 # the sequencer as a shared library for d_cosim; vlnggen names its output after the first .v file, so rename it
 RTL := rtl/rx_sequencer_cosim.sv rtl/rx_sequencer.sv
