@@ -4,7 +4,7 @@
 let strobe = v(strobe)
 let hit_valid = v(hit_valid)
 let hit = v(hit)
-let vint = v(xchannel.vint)
+let vint = v($vint_node)
 let vth = v(vth)
 let vrst = v(vrst)
 let tx = v(tx)

@@ -6,14 +6,11 @@ vdd_lna vdd_lna 0 {vdd}
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50
 
-* LNA into the squarer, both ports on the LNA outputs as in the channel
+* LNA into the core's squarer, both ports on the LNA outputs as in the channel; the core sits in auto-zero
 xlna rf_in outp outn ib_lna vdd_lna 0 lna
-xsquarer outp outn outp outn sqp sqn ib_sq vdd 0 squarer
+xcore outp outn outp outn vdd 0 vdd 0 0 vdd 0 vth vint vrst dout dout_b ib_sq ib_int ib_cmp vdd 0 rx_core
+vthreshold vth vrst 15m
 xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
-
-* integrator and comparator input mirrors, so that the bias cell sees all of its loads
-xint_mirror ib_int ib_int vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xcmp_mirror ib_cmp ib_cmp vdd vdd sg13_lv_pmos w=8u l=1u ng=4 m=1
 
 .control
 op

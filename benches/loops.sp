@@ -1,7 +1,7 @@
 radar_rx phase margin of the transconductor's auto-zero loop
 
-* The auto-zero loop runs from the transconductor's output (xintegrator.o) through the
-* auto-zero switch to its inverting gate (xintegrator.gl). We open that switch and close the
+* The auto-zero loop runs from the transconductor's output (xcore.xintegrator.o) through the
+* auto-zero switch to its inverting gate (xcore.xintegrator.gl). We open that switch and close the
 * loop again outside the cell through a resistor equal to its on resistance, measured first
 * at this corner, and give the reference switch on the other gate the same stand-in.
 * Tian's two injections at the output end of that path (benches/tian.spice) keep the loading on both sides.
@@ -34,10 +34,7 @@ rstrobe strobe_in strobe 100
 raz az_in az 100
 raz_b az_b_in az_b 100
 
-* core as in rx_core
-xsquarer rx_p rx_n rx_p rx_n sqp sqn ib_sq vdd 0 squarer
-xintegrator sqp sqn az az_b rst rst_b gate gate_b vint vrst ib_int vdd 0 integrator
-xcomparator vint vth strobe dout dout_b ib_cmp vdd 0 comparator
+xcore rx_p rx_n rx_p rx_n az az_b rst rst_b gate gate_b strobe vth vint vrst dout dout_b ib_sq ib_int ib_cmp vdd 0 rx_core
 vthreshold vth_source vrst 15m
 rthreshold vth_source vth 1k
 
@@ -45,17 +42,17 @@ xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
 xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
 
 * outside path of the loop: probe sources, then the stand-in for the switch
-vprobe xintegrator.o outside dc 0 ac 0
-iprobe 0 xintegrator.o dc 0 ac 0
-rswitch outside xintegrator.gl 1e12
-rswitch_ref xintegrator.vaz xintegrator.gr 1e12
-itest 0 xintegrator.gl dc 0
+vprobe xcore.xintegrator.o outside dc 0 ac 0
+iprobe 0 xcore.xintegrator.o dc 0 ac 0
+rswitch outside xcore.xintegrator.gl 1e12
+rswitch_ref xcore.xintegrator.vaz xcore.xintegrator.gr 1e12
+itest 0 xcore.xintegrator.gl dc 0
 
 .control
 * on resistance of the auto-zero switch at this corner, from 1 uA through it
 alter itest dc = 1u
 op
-let ron = (v(xintegrator.gl) - v(xintegrator.o)) / 1u
+let ron = (v(xcore.xintegrator.gl) - v(xcore.xintegrator.o)) / 1u
 set ron_value = "$&ron"
 echo "az_switch_ohm = $ron_value"
 alter itest dc = 0
@@ -63,7 +60,7 @@ alter rswitch = $ron_value
 alter rswitch_ref = $ron_value
 alter vaz dc = 0
 
-set tian_drive = xintegrator.o
+set tian_drive = xcore.xintegrator.o
 set tian_from = 1meg
 set tian_to = 20g
 .endc

@@ -9,8 +9,6 @@ radar_rx integrated-output noise of the squarer and integrator: the window and t
 * window, is common to the sample and the window and is removed by a first-order high-pass weight.
 * Noise that the signal mixes down in the squarer is not in either part.
 
-.include circuits/rx_core.spice
-
 vsupply vdd 0 {vdd}
 
 * LNA outputs: a quiet 200 ohm source at its output level, because the LNA's own noise is the front end's

@@ -1,38 +1,39 @@
-radar_rx comparator offset and decision time, at the integrator's reset level (run by benches/offset.tcl)
+radar_rx comparator offset, kickback and decision time, at the integrator's own reset level
 
 .param period=8n
 .param vstart=-8m vstop=8m nstrobe=17
 .param mode=0 vtrip=0
 
 vsupply vdd 0 {vdd}
-vsupply_cmp vdd_cmp 0 {vdd}
 
-* reset level: the integrator's vrst in reset at this corner and sample, from benches/offset_vrst.sp; the
-* follower that drives vrst is stiff (480 uA), so a source stands in for it here
-vreset_level vrst 0 {vrst_level}
+* the core between frames: LNA outputs quiet at their level, auto-zero and reset released, the gate closed, so
+* that the integrator's follower holds vrst and vint is free for the ramp below
+vlna lna 0 0.85
+rlna_p lna rx_p 200
+rlna_n lna rx_n 200
+vaz az 0 0
+vaz_b az_b 0 {vdd}
+vrst rst 0 0
+vrst_b rst_b 0 {vdd}
+vgate gate 0 0
+vgate_b gate_b 0 {vdd}
 
 * threshold: vrst plus the offset through 1 kohm
 vthreshold threshold vrst 0
 rthreshold threshold vinn 1k
 
-* integrator output: its integrating capacitor, charged from a ramp on top of vrst
+* integrator output: a ramp on top of vrst through 5 kohm into vint and its integrating capacitor
 vramp ramp vrst pwl(0 {(1-mode)*vstart} {nstrobe*period} {(1-mode)*vstop})
 vstep signal ramp pwl(0 {mode*(vtrip-20m)} 13n {mode*(vtrip-20m)} 13.1n {mode*(vtrip+1m)})
 rintegrator signal vinp 5k
-cintegrator vinp 0 0.2p
 
-* strobe from a kit buffer, high for 4 ns
+* strobe, high for 4 ns
 vclock clock_drive 0 pulse(0 {vdd} {period/2} 80p 80p {4n-80p} {period})
 rclock clock_drive clk 200
 
-* the comparator has a supply of its own, so that power_uw leaves out the bias and the integrator
-xdut vinp vinn clk dout dout_b ib_cmp vdd_cmp 0 comparator
+xcore rx_p rx_n rx_p rx_n az az_b rst rst_b gate gate_b clk vinn vinp vrst dout dout_b ib_sq ib_int ib_cmp vdd 0 rx_core
 xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
-
-* the other blocks' input mirrors
 xlna_mirror ib_lna ib_lna vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
-xsq_mirror ib_sq ib_sq vdd vdd sg13_lv_pmos w=4u l=1u ng=2 m=1
-xint_mirror ib_int ib_int vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 m=1
 
 * sequencer input
 cdout dout 0 5f
@@ -90,14 +91,6 @@ meas tran tdecide when v(dout)=$half rise=1 td=16n
 let decision = (tdecide - tclock) * 1e12
 echo "decision_ps = $&decision"
 
-* supply and clock power at one strobe per 48 ns frame
-let psupply = -v(vdd_cmp) * i(vsupply_cmp)
-let pclock = -v(clock_drive) * i(vclock)
-meas tran idle avg psupply from=34n to=39n
-meas tran esupply integ psupply from=22n to=38n
-meas tran eclock integ pclock from=22n to=38n
-let power = (idle + (esupply - idle * 16n + eclock) / 48n) * 1e6
-echo "power_uw = $&power"
 .endc
 
 .end

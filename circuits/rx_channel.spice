@@ -1,12 +1,17 @@
 * rx_channel: one range-gated energy-detection receiver channel, the IP's top level
 
-.include rx_core.spice
-
 .subckt rx_channel rf_in vth vrst clk clk_buf az rst gate strobe dout vdd vss
 
 xlna rf_in rx_p rx_n ib_lna vdd vss lna
 xcore rx_p rx_n rx_p rx_n az_sw az_sw_b rst_sw rst_sw_b gate_sw gate_sw_b strobe_sw vth vint vrst dout_sw dout_sw_b ib_sq ib_int ib_cmp vdd vss rx_core
 xbias ib_lna ib_sq ib_int ib_cmp vdd vss bias
+xdrivers clk clk_buf az rst gate strobe dout az_sw az_sw_b rst_sw rst_sw_b gate_sw gate_sw_b strobe_sw dout_sw vdd vss rx_drivers
+
+.ends rx_channel
+
+* the kit cells between the sequencer and the core
+
+.subckt rx_drivers clk clk_buf az rst gate strobe dout az_sw az_sw_b rst_sw rst_sw_b gate_sw gate_sw_b strobe_sw dout_sw vdd vss
 
 * clock to the sequencer
 xclk_buf clk_buf clk vdd vss sg13g2_buf_2
@@ -50,4 +55,4 @@ xwire_strobe strobe_sw vss cparasitic C=10f
 .nodeset v(az_p)={vdd} v(az_q)=0 v(az_sw)={vdd} v(az_sw_b)=0 v(rst_p)={vdd} v(rst_q)=0 v(rst_sw)={vdd} v(rst_sw_b)=0
 .nodeset v(gate_p)=0 v(gate_q)={vdd} v(gate_sw)=0 v(gate_sw_b)={vdd}
 
-.ends rx_channel
+.ends rx_drivers

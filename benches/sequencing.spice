@@ -1,0 +1,40 @@
+* Frame fixture of the chain and core benches: supply, clock, sequencer, gate codes, threshold and the time-step
+* pilot. The deck defines delay_code, width_code, ripple_pp, ripple_hz and on node echo_window a level that is 1
+* within about 1.7 ns of each echo's centre and 0 beyond 2.4 ns; the block under test drives vrst and reads az,
+* rst, gate and strobe, and its decision goes to dout.
+
+.include rtl/rx_sequencer_cosim.spice
+
+* supply, with ripple where the deck asks for it
+vsupply vdd 0 dc {vdd} sin({vdd} {ripple_pp/2} {ripple_hz})
+
+* 500 MHz clock through 50 ohm, first rising edge at 0.5 ns
+vclock clock_source 0 pulse(0 {vdd} 0.475n 50p 50p 0.95n 2n)
+rclock clock_source clk 50
+
+* sequencer held in reset for the first 9 ns, which is the first auto-zero
+vreset rst_n 0 pwl(0 0 9n 0 9.05n {vdd})
+venable en 0 {vdd}
+
+* gate delay and width codes
+vdelay3 delay3 0 {vdd*floor(delay_code/8)}
+vdelay2 delay2 0 {vdd*(floor(delay_code/4) - 2*floor(delay_code/8))}
+vdelay1 delay1 0 {vdd*(floor(delay_code/2) - 2*floor(delay_code/4))}
+vdelay0 delay0 0 {vdd*(delay_code - 2*floor(delay_code/2))}
+vwidth2 width2 0 {vdd*floor(width_code/4)}
+vwidth1 width1 0 {vdd*(floor(width_code/2) - 2*floor(width_code/4))}
+vwidth0 width0 0 {vdd*(width_code - 2*floor(width_code/2))}
+
+* time-step pilot: a 7.4 GHz tone, twice the carrier, switched on by echo_window, across 1 pF that nothing else
+* sees; its truncation error holds the time step near 5 ps through each echo, where the gear method would
+* otherwise damp the 3.7 GHz burst, and lets the step grow between echoes
+bpilot pilot 0 v = v(echo_window)*cos(4.6496e10*time)
+rpilot pilot pilot_load 1
+cpilot pilot_load 0 1p
+
+* threshold one fixed offset above the reset level
+vthreshold vth_source vrst 15m
+rthreshold vth_source vth 1k
+
+xsequencer clk_buf rst_n en delay3 delay2 delay1 delay0 width2 width1 width0 dout
++ tx az rst gate strobe hit hit_valid clamped rx_sequencer_cosim
