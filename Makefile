@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rx_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim layout sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
+.PHONY: all build netlist cosim layout picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -44,6 +44,12 @@ layout: layout/rx_core.tcl
 	@mkdir -p build/layout
 	LAYOUT_OUT=build/layout LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_core.tcl \
 	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+
+# the layout picture in doc/, committed with its generator; Magic plots with its display styles, which it loads
+# only with a display, so this runs under xvfb-run (Debian's xvfb)
+picture: layout
+	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) layout/picture.tcl < /dev/null > build/layout/picture.log 2>&1 \
+	  || { tail -20 build/layout/picture.log; exit 1; }
 
 # the sequencer as a shared library for d_cosim; vlnggen names its output after the first .v file, so rename it
 RTL := rtl/rx_sequencer_cosim.sv rtl/rx_sequencer.sv
