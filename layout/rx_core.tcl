@@ -188,8 +188,99 @@ proc comparator {} {
 
 # --- rx_core -------------------------------------------------------------------------------------------------------
 
+# a leaf placed as an instance, its lower-left corner at x 0
+proc leaf {name x} {
+  box values $x 0 $x 0
+  getcell $name
+  identify x$name
+  set ::orient(rx_core,x$name) ""
+  return [bbox_of x$name]
+}
+
+# a two-layer connection between two Metal2 stubs: Metal2 along each stub's row, Metal3 up or down at x
+proc jog {from to x} {
+  lassign $from x0 y0
+  lassign $to x1 y1
+  draw_path metal2 0.5 $x0 $y0 $x $y0
+  draw_via $x $y0 2 3
+  draw_path metal3 0.5 $x $y0 $x $y1
+  draw_via $x $y1 2 3
+  draw_path metal2 0.5 $x $y1 $x1 $y1
+}
+
+# a stub taken on Metal4 straight out through the edge at y, with the port there
+proc out_vertical {name at y} {
+  lassign $at x y0
+  draw_via $x $y0 2 4
+  draw_path metal4 0.5 $x $y0 $x $y
+  draw_port $name metal4 $x $y
+}
+
 proc rx_core {} {
   begin rx_core
+  set gap 12
+
+  # placement, signal flow left to right, all on the vss row
+  lassign [leaf squarer 0] - - squarer_right squarer_top
+  set integrator_left [expr {$squarer_right + $gap}]
+  lassign [leaf integrator $integrator_left] - - integrator_right integrator_top
+  set comparator_left [expr {$integrator_right + $gap}]
+  lassign [leaf comparator $comparator_left] - - comparator_right comparator_top
+  set top [expr {max($squarer_top, $integrator_top, $comparator_top) + 4}]
+  set bottom -4
+
+  # supplies: the vss rails meet across each gap, the vdd rails step up or down inside it
+  draw_path metal3 2 [expr {$squarer_right - 1}] 1 [expr {$comparator_left + 1}] 1
+  foreach {left right gap_left} [list squarer integrator $squarer_right integrator comparator $integrator_right] {
+    lassign [pin_at x$left vdd] - y0
+    lassign [pin_at x$right vdd] - y1
+    set x [expr {$gap_left + $gap - 2}]
+    draw_path metal3 2 [expr {$gap_left - 1}] $y0 $x $y0 $x $y1 [expr {$gap_left + $gap + 1}] $y1
+  }
+  draw_port vss metal3 1 1
+  draw_port vdd metal3 {*}[pin_at xsquarer vdd]
+
+  # squarer inputs out through the left edge
+  foreach name {ap an bp bn} {
+    lassign [pin_at xsquarer $name] x y
+    draw_path metal2 0.5 $x $y -3 $y
+    draw_port $name metal2 -3 $y
+  }
+
+  # squarer to integrator, each half with its own jog
+  jog [pin_at xsquarer outp] [pin_at xintegrator inp] [expr {$squarer_right + 4}]
+  jog [pin_at xsquarer outn] [pin_at xintegrator inn] [expr {$squarer_right + 7}]
+
+  # vint short to the comparator; vrst and vth out through the bottom on Metal4
+  jog [pin_at xintegrator vint] [pin_at xcomparator vinp] [expr {$integrator_right + 4}]
+  lassign [pin_at xintegrator vint] x y
+  draw_port vint metal2 [expr {$integrator_right + 2}] $y
+  lassign [pin_at xintegrator vrst] x y
+  draw_path metal2 0.5 $x $y [expr {$integrator_right + 2}] $y
+  out_vertical vrst [list [expr {$integrator_right + 2}] $y] $bottom
+  lassign [pin_at xcomparator vinn] x y
+  draw_path metal2 0.5 $x $y [expr {$integrator_right + 8}] $y
+  out_vertical vth [list [expr {$integrator_right + 8}] $y] $bottom
+
+  # switch phases and strobe down through the vss rail on Metal2
+  foreach {cell pin name} {integrator az az integrator az_b az_b integrator rst rst integrator rst_b rst_b
+                          integrator gate gate integrator gate_b gate_b comparator clk strobe} {
+    lassign [pin_at x$cell $pin] x y
+    draw_path metal2 0.5 $x $y $x $bottom
+    draw_port $name metal2 $x $bottom
+  }
+
+  # decisions out through the right edge
+  foreach name {dout dout_b} {
+    lassign [pin_at xcomparator $name] x y
+    draw_path metal2 0.5 $x $y [expr {$comparator_right + 3}] $y
+    draw_port $name metal2 [expr {$comparator_right + 3}] $y
+  }
+
+  # bias currents up over the vdd rails on Metal4
+  foreach {cell name} {squarer ib_sq integrator ib_int comparator ib_cmp} {
+    out_vertical $name [pin_at x$cell $name] $top
+  }
   finish
 }
 
