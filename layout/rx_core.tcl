@@ -171,8 +171,395 @@ proc finish {} {
 
 # --- leaves --------------------------------------------------------------------------------------------------------
 
+# vias with the endcap the deck wants on every side, and enough metal between the cuts of a stack
+proc squarer_via {x y a b} {
+  for {set m $a} {$m < $b} {incr m} {
+    draw_via $x $y $m [expr {$m + 1}] 0.29
+    if {$m > $a} {
+      squarer_rect metal$m [expr {$x - 0.145}] [expr {$y - 0.26}] [expr {$x + 0.145}] [expr {$y + 0.26}]
+    }
+  }
+}
+
+proc squarer_rect {layer x0 y0 x1 y1} {
+  box values $x0 $y0 $x1 $y1
+  paint $layer
+}
+
+# a tap ring on the centre line of the box, diffusion and Metal1 0.36 um wide
+proc squarer_ring {x0 y0 x1 y1 diff cont} {
+  foreach {a b c d} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1 $x0 $y0 $x0 $y1 $x1 $y0 $x1 $y1] {
+    squarer_rect $diff [expr {$a - 0.18}] [expr {$b - 0.18}] [expr {$c + 0.18}] [expr {$d + 0.18}]
+    squarer_rect metal1 [expr {$a - 0.18}] [expr {$b - 0.18}] [expr {$c + 0.18}] [expr {$d + 0.18}]
+  }
+  foreach y [list $y0 $y1] {
+    squarer_rect $cont [expr {$x0 + 0.4}] [expr {$y - 0.08}] [expr {$x1 - 0.4}] [expr {$y + 0.08}]
+  }
+  foreach x [list $x0 $x1] {
+    squarer_rect $cont [expr {$x - 0.08}] [expr {$y0 + 0.4}] [expr {$x + 0.08}] [expr {$y1 - 0.4}]
+  }
+}
+
+# pin_at leaves the device cell open for editing when its labels are not cached yet, so read them first
+proc squarer_pin {name label} {
+  labels_of [instance list celldef $name]
+  return [pin_at $name $label]
+}
+
+# source and drain columns of a generated MOS, left to right as drawn from its first drain
+proc squarer_columns {name nf pitch} {
+  lassign [squarer_pin $name D0] x0
+  set step [expr {"sideways" in $::orient($::cell,$name) ? -$pitch : $pitch}]
+  set cols {}
+  for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $step}] }
+  return $cols
+}
+
+# a Metal2 riser from a device stripe to a Metal3 track
+proc squarer_drop {x y0 y1} {
+  draw_path metal2 0.2 $x $y0 $x $y1
+  squarer_via $x $y1 2 3
+}
+
+# a resistor head that takes a via from above needs more Metal2 than the kit's stub
+proc squarer_head {x y} {
+  squarer_rect metal2 [expr {$x - 0.18}] [expr {$y - 0.3}] [expr {$x + 0.18}] [expr {$y + 0.3}]
+}
+
+# a MIM top plate brought out on TopMetal1 and taken down to Metal4
+proc squarer_top_plate {x y plate_x} {
+  squarer_rect metal6 [expr {min($x, $plate_x) - 0.82}] [expr {$y - 0.82}] [expr {max($x, $plate_x) + 0.82}] [expr {$y + 0.82}]
+  draw_via $x $y 5 6 0.62
+  squarer_via $x $y 4 5
+}
+
 proc squarer {} {
+  # a squarer.mag left by an earlier run would bring back empty device cells, so we draw afresh
+  file delete -force squarer.mag
   begin squarer
+
+  set width 83.0
+  set height 75.6
+  set xc 56.0
+
+  # rails
+  squarer_rect metal3 0 0 $width 2
+  squarer_rect metal3 0 [expr {$height - 2}] $width $height
+  set vss_y 1.0
+  set vdd_y [expr {$height - 1.0}]
+
+  # core rows
+  set y_pair 51.0
+  set y_q1 56.9
+  set y_q2 62.95
+  set mos {w 2 l 0.3 nf 5 botc 0 viagate 0 conn_gates 1 guard 0}
+  set dummy {w 2 l 0.3 nf 2 botc 0 viagate 0 viasrc 0 viadrn 0 conn_gates 1 guard 0}
+  set slots [list [expr {$xc - 8.9}] [expr {$xc - 4.2}] [expr {$xc + 0.5}] [expr {$xc + 5.2}]]
+  set rows [list \
+    pair $y_pair {M1a M2a M2b M1b} {{} {} sideways sideways} \
+    q1 $y_q1 {M3a M4a M5a M6a} {{} {} sideways sideways} \
+    q2 $y_q2 {M6b M5b M4b M3b} {{sideways upsidedown} {sideways upsidedown} upsidedown upsidedown}]
+  foreach {row y names orients} $rows {
+    foreach name $names orient $orients x $slots {
+      device $name sg13_lv_nmos $x $y $mos $orient
+    }
+    set flip [expr {$row eq "q2" ? "upsidedown" : ""}]
+    device D${row}l sg13_lv_nmos [expr {$xc - 11.56}] $y $dummy $flip
+    device D${row}r sg13_lv_nmos [expr {$xc + 9.9}] $y $dummy $flip
+  }
+
+  # guard ring and dummies
+  set ring_b [expr {$y_pair - 0.5}]
+  set ring_t 72.75
+  set ring_l [expr {$xc - 12.2}]
+  set ring_r [expr {$xc + 24.4}]
+  squarer_ring $ring_l $ring_b $ring_r $ring_t psd psc
+  squarer_rect metal1 $ring_l $ring_b [expr {$xc - 9.9}] [expr {$y_q2 + 2.55}]
+  squarer_rect metal1 [expr {$xc + 9.9}] $ring_b [expr {$xc + 11.56}] [expr {$y_q2 + 2.55}]
+
+  # channel tracks
+  set t_gan [expr {$y_pair + 3.05}]
+  set t_gap [expr {$y_pair + 3.85}]
+  set t_xn1 [expr {$y_pair + 4.65}]
+  set t_xp1 [expr {$y_pair + 5.45}]
+  set t_outn [expr {$y_q1 + 3.05}]
+  set t_gbp [expr {$y_q1 + 3.85}]
+  set t_gbn [expr {$y_q1 + 4.65}]
+  set t_outp [expr {$y_q1 + 5.45}]
+  set t_xn3 [expr {$y_q2 + 3.05}]
+  set t_xp3 [expr {$y_q2 + 3.85}]
+  draw_path metal3 0.3 [expr {$xc - 0.15}] $t_gan [expr {$xc + 0.9}] $t_gan
+  draw_path metal3 0.3 [expr {$xc - 9.5}] $t_gap [expr {$xc + 9.5}] $t_gap
+  draw_path metal3 0.3 [expr {$xc - 0.15}] $t_gbn [expr {$xc + 2.4}] $t_gbn
+  draw_path metal3 0.3 [expr {$xc - 9.5}] $t_gbp [expr {$xc + 9.5}] $t_gbp
+  foreach t [list $t_xn1 $t_xp1 $t_xn3 $t_xp3] {
+    draw_path metal3 0.3 [expr {$xc - 10.9}] $t [expr {$xc + 10.9}] $t
+  }
+  foreach t [list $t_outn $t_outp] {
+    draw_path metal3 0.3 [expr {$xc - 9.0}] $t $width $t
+  }
+
+  # gate rails out to the channels
+  set gate_tracks [dict create pair [list $t_gap $t_gan] q1 [list $t_gbp $t_gbn] q2 [list $t_gbp $t_gbn]]
+  foreach {row y names orients} $rows {
+    set rail [expr {$row eq "q2" ? $y + 0.15 : $y + 2.4}]
+    lassign [dict get $gate_tracks $row] t_outer t_inner
+    set x1 [lindex $slots 0]
+    set x4 [lindex $slots 3]
+    draw_path metal1 0.16 [expr {$x1 - 0.5}] $rail [expr {$x1 + 0.3}] $rail
+    draw_path metal1 0.16 [expr {$x4 + 3.4}] $rail [expr {$x4 + 4.2}] $rail
+    draw_path metal1 0.16 [expr {$xc - 0.8}] $rail [expr {$xc + 0.8}] $rail
+    foreach x [list [expr {$x1 - 0.5}] [expr {$x4 + 4.2}]] {
+      squarer_via $x $rail 1 2
+      squarer_drop $x $rail $t_outer
+    }
+    squarer_via $xc $rail 1 2
+    squarer_drop $xc $rail $t_inner
+  }
+
+  # drains and sources to the channels
+  set nets [dict create \
+    pair {{xp xn xn xp} {vss vss vss vss}} \
+    q1 {{outn outp outn outp} {xp xp xn xn}} \
+    q2 {{outp outn outp outn} {xn xn xp xp}}]
+  set up_tracks [dict create pair [dict create xp $t_xp1 xn $t_xn1] q1 [dict create outn $t_outn outp $t_outp] \
+    q2 [dict create xn $t_xn3 xp $t_xp3]]
+  set down_tracks [dict create q1 [dict create xp $t_xp1 xn $t_xn1] q2 [dict create outn $t_outn outp $t_outp]]
+  foreach {row y names orients} $rows {
+    lassign [dict get $nets $row] drains sources
+    foreach name $names drain $drains source $sources {
+      set k 0
+      foreach x [squarer_columns $name 5 0.68] {
+        set net [expr {$k % 2 ? $source : $drain}]
+        set is_drain [expr {$k % 2 == 0}]
+        if {$row eq "pair" && !$is_drain} {
+          draw_path metal1 0.3 $x [expr {$y + 0.4}] $x $ring_b
+        } elseif {$row eq "pair" || ($row eq "q1" && $is_drain) || ($row eq "q2" && !$is_drain)} {
+          set top [expr {$row eq "q2" ? $y + 2.1 : $y + 2.0}]
+          squarer_drop $x $top [dict get $up_tracks $row $net]
+        } else {
+          set bottom [expr {$row eq "q2" ? $y + 0.6 : $y + 0.4}]
+          squarer_drop $x $bottom [dict get $down_tracks $row $net]
+        }
+        incr k
+      }
+    }
+  }
+
+  # tail nodes joined across the rows
+  squarer_via [expr {$xc - 10.7}] $t_xp1 2 3
+  squarer_drop [expr {$xc - 10.7}] $t_xp1 $t_xp3
+  squarer_via [expr {$xc + 10.7}] $t_xn1 2 3
+  squarer_drop [expr {$xc + 10.7}] $t_xn1 $t_xn3
+
+  # loads, R5 on A and R6 on B in ABBAABBA, each a chain of four 20 um bars
+  set y_load [expr {$y_pair + 0.3}]
+  set bars {}
+  for {set i 0} {$i < 8} {incr i} {
+    set x [expr {$xc + 13.3 + 1.4 * $i}]
+    device RL$i rsil [expr {$x - 0.25}] $y_load {w 0.5 l 20 bar 0 guard 0}
+    lappend bars $x
+  }
+  set lb [expr {$y_load + 0.15}]
+  set lt [expr {$y_load + 20.55}]
+  lassign $bars b0 b1 b2 b3 b4 b5 b6 b7
+  foreach {xa xb} [list $b0 $b3 $b4 $b7] {
+    foreach x [list $xa $xb] { squarer_head $x $lb; squarer_via $x $lb 2 3 }
+    draw_path metal3 0.3 $xa $lb $xb $lb
+  }
+  draw_path metal2 0.3 $b1 $lb $b2 $lb
+  draw_path metal2 0.3 $b5 $lb $b6 $lb
+  draw_path metal2 0.3 $b3 $lt $b4 $lt
+  foreach x [list $b2 $b5] { squarer_head $x $lt; squarer_via $x $lt 2 3 }
+  draw_path metal3 0.3 $b2 $lt $b5 $lt
+  foreach x [list $b0 $b1] {
+    draw_path metal2 0.3 $x $lt $x $vdd_y
+    squarer_via $x $vdd_y 2 3
+  }
+  foreach x [list $b6 $b7] t [list $t_outn $t_outp] {
+    squarer_head $x $lt
+    squarer_via $x $lt 2 4
+    draw_path metal4 0.3 $x $lt $x $t
+    squarer_via $x $t 3 4
+  }
+
+  # core ring to vss
+  foreach x [list [expr {$xc - 11.0}] [expr {$xc + 11.0}]] {
+    foreach dx {-0.3 0.3} {
+      squarer_via [expr {$x + $dx}] $ring_b 1 2
+      squarer_via [expr {$x + $dx}] $vss_y 2 3
+    }
+    draw_path metal2 1.0 $x $ring_b $x $vss_y
+  }
+
+  # coupling caps and gate bias resistors, mirrored about the core's centre line
+  set y_low 6.2
+  set y_up 30.0
+  set c_low [expr {$y_low + 9.6}]
+  set c_up [expr {$y_up + 9.6}]
+  device C1 cap_cmim [expr {$xc - 22.7}] $y_low {w 18 l 18}
+  device C2 cap_cmim [expr {$xc + 3.5}] $y_low {w 18 l 18}
+  device C3 cap_cmim [expr {$xc - 22.7}] $y_up {w 18 l 18}
+  device C4 cap_cmim [expr {$xc + 3.5}] $y_up {w 18 l 18}
+  set r_low [expr {$c_low - 9.93}]
+  set r_up [expr {$c_up - 9.93}]
+  device R1 rppd [expr {$xc - 1.0}] $r_low {w 0.5 l 19 bar 0 guard 0}
+  device R2 rppd [expr {$xc + 0.5}] $r_low {w 0.5 l 19 bar 0 guard 0}
+  device R3 rppd [expr {$xc - 2.5}] $r_up {w 0.5 l 19 bar 0 guard 0}
+  device R4 rppd [expr {$xc - 2.5 + 4.5}] $r_up {w 0.5 l 19 bar 0 guard 0}
+  set y_lg 26.8
+  set y_ug 28.4
+  foreach side {-1 1} {
+    set x_gate_low [expr {$xc + 0.75 * $side}]
+    set x_gate_up [expr {$xc + 2.25 * $side}]
+    set x_tab [expr {$xc + 3.0 * $side}]
+
+    # bottom plate tabs
+    foreach y [list $c_low $c_up] x_gate [list $x_gate_low $x_gate_up] {
+      squarer_rect metal5 [expr {$xc + 3.25 * $side - 0.55}] [expr {$y - 0.5}] [expr {$xc + 3.25 * $side + 0.55}] [expr {$y + 0.5}]
+      squarer_via $x_tab $y 4 5
+      draw_path metal4 0.3 $x_tab $y $x_gate $y
+    }
+
+    # lower row, lg to gap and gan
+    set head_bottom [expr {$r_low + 0.19}]
+    set head_top [expr {$r_low + 19.67}]
+    squarer_head $x_gate_low $head_bottom
+    squarer_via $x_gate_low $head_bottom 2 4
+    squarer_head $x_gate_low $head_top
+    squarer_via $x_gate_low $head_top 2 3
+    draw_path metal3 0.3 $x_gate_low $head_top $x_gate_low $y_lg
+    draw_path metal4 0.3 $x_gate_low $head_bottom $x_gate_low [expr {$side < 0 ? $t_gap : $t_gan}]
+    squarer_via $x_gate_low [expr {$side < 0 ? $t_gap : $t_gan}] 3 4
+
+    # upper row, ug to gbp and gbn
+    set head_bottom [expr {$r_up + 0.19}]
+    set head_top [expr {$r_up + 19.67}]
+    squarer_head $x_gate_up $head_bottom
+    squarer_via $x_gate_up $head_bottom 2 3
+    draw_path metal3 0.3 $x_gate_up $head_bottom $x_gate_up $y_ug
+    squarer_head $x_gate_up $head_top
+    squarer_via $x_gate_up $head_top 2 4
+    draw_path metal4 0.3 $x_gate_up $c_up $x_gate_up [expr {$side < 0 ? $t_gbp : $t_gbn}]
+    squarer_via $x_gate_up [expr {$side < 0 ? $t_gbp : $t_gbn}] 3 4
+  }
+
+  # inputs to the top plates
+  set x_lg 26.0
+  set x_ug 25.2
+  set inputs [list \
+    ap 5.1 [expr {$xc - 24.2}] $c_low [expr {$xc - 13.1 - 8.0}] \
+    bp 4.3 [expr {$xc - 25.6}] $c_up [expr {$xc - 13.1 - 8.0}] \
+    an 3.5 [expr {$xc + 24.2}] $c_low [expr {$xc + 13.1 + 8.0}] \
+    bn 2.7 [expr {$xc + 25.6}] $c_up [expr {$xc + 13.1 + 8.0}]]
+  foreach {port y x y_cap plate_x} $inputs {
+    draw_path metal2 0.3 0 $y 0.6 $y
+    squarer_via 0.6 $y 2 3
+    draw_path metal3 0.3 0.6 $y $x $y
+    squarer_via $x $y 3 4
+    draw_path metal4 0.3 $x $y $x $y_cap
+    squarer_top_plate $x $y_cap $plate_x
+    draw_port $port metal2 0.15 $y input
+  }
+
+  # bias generator, M7 and M8 in an n-well ring
+  set y_p 69.6
+  device M7 sg13_lv_pmos 2.5 $y_p {w 2 l 1 nf 2 viagate 0 conn_gates 1 guard 0}
+  device M8 sg13_lv_pmos 8.0 $y_p {w 2 l 1 nf 4 viagate 0 conn_gates 1 guard 0}
+  squarer_rect nwell 1.32 [expr {$y_p - 1.13}] 15.68 73.42
+  squarer_ring 1.9 [expr {$y_p - 0.55}] 15.1 [expr {$y_p + 3.24}] nsd nsc
+  set y_lg_line [expr {$y_p - 1.2}]
+  set x_ib 7.09
+  set rail_p [expr {$y_p + 2.59}]
+  draw_path metal1 0.16 5.8 $rail_p 8.6 $rail_p
+  squarer_via $x_ib $rail_p 1 2
+  draw_path metal2 0.2 $x_ib [expr {$y_p - 0.5}] $x_ib $height
+  draw_port ib_sq metal2 $x_ib [expr {$height - 2.2}] inout
+  lassign [squarer_columns M7 2 1.38] d0 s1 d2
+  foreach x [list $d0 $d2] { draw_path metal2 0.2 $x [expr {$y_p + 0.5}] $x [expr {$y_p - 0.5}] }
+  draw_path metal2 0.2 $d0 [expr {$y_p - 0.5}] $x_ib [expr {$y_p - 0.5}]
+  set sources [list $s1]
+  set k 0
+  foreach x [squarer_columns M8 4 1.38] {
+    if {$k % 2} {
+      lappend sources $x
+    } else {
+      squarer_drop $x [expr {$y_p + 0.5}] $y_lg_line
+    }
+    incr k
+  }
+  foreach x $sources {
+    draw_path metal2 0.2 $x [expr {$y_p + 2.2}] $x $vdd_y
+    squarer_via $x $vdd_y 2 3
+  }
+  foreach x {3.0 14.0} {
+    squarer_via $x [expr {$y_p + 3.24}] 1 3
+    draw_path metal3 0.3 $x [expr {$y_p + 3.24}] $x $vdd_y
+  }
+
+  # M9 and M10 in a substrate ring
+  set y_n 64.2
+  device M9 sg13_lv_nmos 2.5 $y_n {w 2 l 0.3 nf 1 botc 0 viagate 0 conn_gates 1 guard 0}
+  device M10 sg13_lv_nmos 5.0 $y_n {w 2 l 1 nf 1 botc 0 viagate 0 conn_gates 1 guard 0}
+  squarer_ring 1.8 [expr {$y_n - 0.5}] 7.4 [expr {$y_n + 3.0}] psd psc
+  set rail_n [expr {$y_n + 2.4}]
+  set x_gn 4.24
+  draw_path metal1 0.16 3.0 $rail_n 5.6 $rail_n
+  squarer_via $x_gn $rail_n 1 2
+  squarer_drop $x_gn $rail_n $y_lg_line
+  lassign [squarer_pin M9 D] x_d9
+  lassign [squarer_pin M9 S] x_s9
+  lassign [squarer_pin M10 D] x_d10
+  lassign [squarer_pin M10 S] x_s10
+  squarer_drop $x_d9 [expr {$y_n + 2.0}] $y_lg_line
+  set y_ug_line [expr {$y_n - 1.2}]
+  squarer_drop $x_d10 [expr {$y_n + 0.4}] $y_ug_line
+  foreach x [list $x_s9 $x_s10] { draw_path metal1 0.3 $x [expr {$y_n + 0.4}] $x [expr {$y_n - 0.5}] }
+  squarer_via 1.8 [expr {$y_n - 0.5}] 1 2
+  draw_path metal2 0.3 1.8 [expr {$y_n - 0.5}] 1.8 $vss_y
+  squarer_via 1.8 $vss_y 2 3
+
+  # lg and ug lines
+  draw_path metal3 0.3 $x_d9 $y_lg_line $x_lg $y_lg_line
+  draw_path metal3 0.3 $x_d10 $y_ug_line $x_ug $y_ug_line
+  squarer_via $x_lg $y_lg_line 2 3
+  squarer_via $x_ug $y_ug_line 2 3
+  draw_path metal2 0.3 $x_lg $y_lg_line $x_lg 16.8
+  draw_path metal2 0.3 $x_ug $y_ug_line $x_ug $y_ug
+  squarer_via $x_lg $y_lg 2 3
+  squarer_via $x_ug $y_ug 2 3
+  draw_path metal3 0.3 $x_lg $y_lg [expr {$xc + 0.75}] $y_lg
+  draw_path metal3 0.3 $x_ug $y_ug [expr {$xc + 2.25}] $y_ug
+
+  # R7 and the decoupling caps
+  device C6 cap_cmim 1.0 6.2 {w 20 l 20}
+  device C5 cap_cmim 1.0 28.6 {w 20 l 20}
+  device R7 rppd 23.75 28.6 {w 0.5 l 20 bar 0 guard 0}
+  squarer_top_plate $x_lg 16.8 11.6
+  squarer_via $x_lg 16.8 2 5
+  squarer_rect metal5 11.1 0.4 12.1 6.8
+  squarer_via 11.6 $vss_y 3 5
+  squarer_rect metal6 17.18 48.0 18.82 [expr {$height - 0.2}]
+  draw_via 18.0 $vdd_y 5 6 0.62
+  squarer_via 18.0 $vdd_y 3 5
+  squarer_rect metal5 21.8 38.7 [expr {$x_ug + 0.3}] 39.7
+  squarer_via $x_ug 39.2 2 5
+  set r7_bottom [expr {28.6 + 0.19}]
+  set r7_top [expr {28.6 + 20.67}]
+  squarer_head 24.0 $r7_bottom
+  draw_path metal2 0.3 24.0 $r7_bottom $x_ug $r7_bottom
+  draw_path metal2 0.3 24.0 $r7_top 24.0 $vdd_y
+  squarer_via 24.0 $vdd_y 2 3
+
+  # outputs and supplies
+  foreach port {outn outp} t [list $t_outn $t_outp] {
+    squarer_via [expr {$width - 0.6}] $t 2 3
+    draw_path metal2 0.3 [expr {$width - 0.6}] $t $width $t
+    draw_port $port metal2 [expr {$width - 0.15}] $t output
+  }
+  draw_port vdd metal3 [expr {$width / 2.0}] $vdd_y inout
+  draw_port vss metal3 [expr {$width / 2.0}] $vss_y inout
+
   finish
 }
 
