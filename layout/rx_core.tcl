@@ -259,6 +259,8 @@ proc squarer {} {
     pair $y_pair {M1a M2a M2b M1b} {{} {} sideways sideways} \
     q1 $y_q1 {M3a M4a M5a M6a} {{} {} sideways sideways} \
     q2 $y_q2 {M6b M5b M4b M3b} {{sideways upsidedown} {sideways upsidedown} upsidedown upsidedown}]
+  # The upper quad row is mirrored against the lower one so that its drains fall between the lower row's drains,
+  # and both rows reach the shared output tracks without a crossing.
   foreach {row y names orients} $rows {
     foreach name $names orient $orients x $slots {
       device $name sg13_lv_nmos $x $y $mos $orient
@@ -268,7 +270,7 @@ proc squarer {} {
     device D${row}r sg13_lv_nmos [expr {$xc + 9.9}] $y $dummy $flip
   }
 
-  # guard ring and dummies
+  # guard ring, and the dummies shorted under a Metal1 sheet that ties them to it
   set ring_b [expr {$y_pair - 0.5}]
   set ring_t 72.75
   set ring_l [expr {$xc - 12.2}]
@@ -296,7 +298,7 @@ proc squarer {} {
     draw_path metal3 0.3 [expr {$xc - 10.9}] $t [expr {$xc + 10.9}] $t
   }
   foreach t [list $t_outn $t_outp] {
-    draw_path metal3 0.3 [expr {$xc - 9.0}] $t $width $t
+    draw_path metal3 0.3 [expr {$xc - 9.0}] $t [expr {$width - 0.15}] $t
   }
 
   # gate rails out to the channels
@@ -406,7 +408,7 @@ proc squarer {} {
   device R1 rppd [expr {$xc - 1.0}] $r_low {w 0.5 l 19 bar 0 guard 0}
   device R2 rppd [expr {$xc + 0.5}] $r_low {w 0.5 l 19 bar 0 guard 0}
   device R3 rppd [expr {$xc - 2.5}] $r_up {w 0.5 l 19 bar 0 guard 0}
-  device R4 rppd [expr {$xc - 2.5 + 4.5}] $r_up {w 0.5 l 19 bar 0 guard 0}
+  device R4 rppd [expr {$xc + 2.0}] $r_up {w 0.5 l 19 bar 0 guard 0}
   set y_lg 26.8
   set y_ug 28.4
   foreach side {-1 1} {
@@ -453,7 +455,7 @@ proc squarer {} {
     an 3.5 [expr {$xc + 24.2}] $c_low [expr {$xc + 13.1 + 8.0}] \
     bn 2.7 [expr {$xc + 25.6}] $c_up [expr {$xc + 13.1 + 8.0}]]
   foreach {port y x y_cap plate_x} $inputs {
-    draw_path metal2 0.3 0 $y 0.6 $y
+    draw_path metal2 0.3 0.15 $y 0.6 $y
     squarer_via 0.6 $y 2 3
     draw_path metal3 0.3 0.6 $y $x $y
     squarer_via $x $y 3 4
@@ -473,7 +475,7 @@ proc squarer {} {
   set rail_p [expr {$y_p + 2.59}]
   draw_path metal1 0.16 5.8 $rail_p 8.6 $rail_p
   squarer_via $x_ib $rail_p 1 2
-  draw_path metal2 0.2 $x_ib [expr {$y_p - 0.5}] $x_ib $height
+  draw_path metal2 0.2 $x_ib [expr {$y_p - 0.5}] $x_ib [expr {$height - 0.1}]
   draw_port ib_sq metal2 $x_ib [expr {$height - 2.2}] inout
   lassign [squarer_columns M7 2 1.38] d0 s1 d2
   foreach x [list $d0 $d2] { draw_path metal2 0.2 $x [expr {$y_p + 0.5}] $x [expr {$y_p - 0.5}] }
@@ -554,7 +556,7 @@ proc squarer {} {
   # outputs and supplies
   foreach port {outn outp} t [list $t_outn $t_outp] {
     squarer_via [expr {$width - 0.6}] $t 2 3
-    draw_path metal2 0.3 [expr {$width - 0.6}] $t $width $t
+    draw_path metal2 0.3 [expr {$width - 0.6}] $t [expr {$width - 0.15}] $t
     draw_port $port metal2 [expr {$width - 0.15}] $t output
   }
   draw_port vdd metal3 [expr {$width / 2.0}] $vdd_y inout
