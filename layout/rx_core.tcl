@@ -280,9 +280,9 @@ proc squarer {} {
   squarer_rect metal1 [expr {$xc + 9.9}] $ring_b [expr {$xc + 11.56}] [expr {$y_q2 + 2.55}]
 
   # channel tracks
-  set t_gan [expr {$y_pair + 3.05}]
+  set t_xn1 [expr {$y_pair + 3.05}]
   set t_gap [expr {$y_pair + 3.85}]
-  set t_xn1 [expr {$y_pair + 4.65}]
+  set t_gan [expr {$y_pair + 4.65}]
   set t_xp1 [expr {$y_pair + 5.45}]
   set t_outn [expr {$y_q1 + 3.05}]
   set t_gbp [expr {$y_q1 + 3.85}]
@@ -290,10 +290,11 @@ proc squarer {} {
   set t_outp [expr {$y_q1 + 5.45}]
   set t_xn3 [expr {$y_q2 + 3.05}]
   set t_xp3 [expr {$y_q2 + 3.85}]
-  draw_path metal3 0.3 [expr {$xc - 0.15}] $t_gan [expr {$xc + 0.9}] $t_gan
-  draw_path metal3 0.3 [expr {$xc - 9.5}] $t_gap [expr {$xc + 9.5}] $t_gap
-  draw_path metal3 0.3 [expr {$xc - 0.15}] $t_gbn [expr {$xc + 2.4}] $t_gbn
-  draw_path metal3 0.3 [expr {$xc - 9.5}] $t_gbp [expr {$xc + 9.5}] $t_gbp
+
+  # The inner gates need only a short track, but all four run the full row so that each gate net sees the same load.
+  foreach t [list $t_gan $t_gap $t_gbp $t_gbn] {
+    draw_path metal3 0.3 [expr {$xc - 9.5}] $t [expr {$xc + 9.5}] $t
+  }
   foreach t [list $t_xn1 $t_xp1 $t_xn3 $t_xp3] {
     draw_path metal3 0.3 [expr {$xc - 10.9}] $t [expr {$xc + 10.9}] $t
   }
@@ -431,7 +432,7 @@ proc squarer {} {
     squarer_head $x_gate_low $head_top
     squarer_via $x_gate_low $head_top 2 3
     draw_path metal3 0.3 $x_gate_low $head_top $x_gate_low $y_lg
-    draw_path metal4 0.3 $x_gate_low $head_bottom $x_gate_low [expr {$side < 0 ? $t_gap : $t_gan}]
+    draw_path metal4 0.3 $x_gate_low $head_bottom $x_gate_low $t_gan
     squarer_via $x_gate_low [expr {$side < 0 ? $t_gap : $t_gan}] 3 4
 
     # upper row, ug to gbp and gbn
@@ -442,7 +443,7 @@ proc squarer {} {
     draw_path metal3 0.3 $x_gate_up $head_bottom $x_gate_up $y_ug
     squarer_head $x_gate_up $head_top
     squarer_via $x_gate_up $head_top 2 4
-    draw_path metal4 0.3 $x_gate_up $c_up $x_gate_up [expr {$side < 0 ? $t_gbp : $t_gbn}]
+    draw_path metal4 0.3 $x_gate_up $c_up $x_gate_up $t_gbn
     squarer_via $x_gate_up [expr {$side < 0 ? $t_gbp : $t_gbn}] 3 4
   }
 
