@@ -531,8 +531,8 @@ proc squarer {} {
   draw_path metal2 0.3 $x_ug $y_ug_line $x_ug $y_ug
   squarer_via $x_lg $y_lg 2 3
   squarer_via $x_ug $y_ug 2 3
-  draw_path metal3 0.3 $x_lg $y_lg [expr {$xc + 0.75}] $y_lg
-  draw_path metal3 0.3 $x_ug $y_ug [expr {$xc + 2.25}] $y_ug
+  draw_path metal3 0.3 $x_lg $y_lg [expr {$xc + 23.0}] $y_lg
+  draw_path metal3 0.3 $x_ug $y_ug [expr {$xc + 23.0}] $y_ug
 
   # R7 and the decoupling caps
   device C6 cap_cmim 1.0 6.2 {w 20 l 20}
