@@ -178,19 +178,21 @@ proc squarer {} {
 
 # --- integrator helpers --------------------------------------------------------------------------------------------
 
-# landing pads run along each metal's routing direction
-array set integrator_dir {1 v 2 v 3 h 4 v 5 h}
+array set integrator_pad_direction {1 v 2 v 3 h 4 v 5 h}
 
-# a via stack from metal a to metal b, with a pad on every metal long enough for the endcap and area rules
+# Every metal of a stack gets a pad along its routing direction, because a bare 0.26 um stack fails the endcap
+# and minimum-area rules (M2.c1, M2.d and the like); across names the metals whose pad turns the other way.
 proc integrator_via {x y a b {across {}}} {
   for {set m $a} {$m <= $b} {incr m} {
-    if {($::integrator_dir($m) eq "v") != ($m in $across)} { lassign {0.15 0.28} hx hy } else { lassign {0.28 0.15} hx hy }
-    box values [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    paint metal$m
+    if {($::integrator_pad_direction($m) eq "v") != ($m in $across)} {
+      lassign {0.15 0.28} half_width half_height
+    } else {
+      lassign {0.28 0.15} half_width half_height
+    }
+    integrator_box metal$m [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
   }
   for {set m $a} {$m < $b} {incr m} {
-    box values [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint via$m
+    integrator_box via$m [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
   }
 }
 
@@ -199,204 +201,219 @@ proc integrator_box {layer x0 y0 x1 y1} {
   paint $layer
 }
 
-# a tap strip of any shape, diffusion with its contact and Metal1
+# tap strip, n-well or substrate
 proc integrator_tap {kind x0 y0 x1 y1} {
-  set diff [expr {$kind eq "p" ? "nsd" : "psd"}]
-  set cont [expr {$kind eq "p" ? "nsc" : "psc"}]
-  integrator_box $diff $x0 $y0 $x1 $y1
-  integrator_box $cont [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+  set diffusion [expr {$kind eq "p" ? "nsd" : "psd"}]
+  set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
+  integrator_box $diffusion $x0 $y0 $x1 $y1
+  integrator_box $contact [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
   integrator_box metal1 [expr {$x0 + 0.03}] [expr {$y0 + 0.03}] [expr {$x1 - 0.03}] [expr {$y1 - 0.03}]
 }
 
-# device rows, from the bottom up: each has its source-drain tracks under the devices and its gate tracks over them
+# Rows stack upwards. Each holds its tap strip, its source and drain tracks, the devices and then the gate tracks.
 proc integrator_rows {bottom specs} {
-  foreach {name kind h ng ns gap} $specs {
+  foreach {name kind height gates drains gap} $specs {
     set tap [expr {$bottom + ($kind eq "p" ? 0.8 : 0.4)}]
-    set y0 [expr {$tap + 0.9 + ($ns - 1) * 0.55 + 0.5}]
-    set ::integrator_row($name) [list $y0 $h $ng $ns $kind $tap]
-    set bottom [expr {$y0 + $h + 0.5 + ($ng - 1) * 0.55 + 0.28 + $gap}]
+    set y0 [expr {$tap + 0.9 + ($drains - 1) * 0.55 + 0.5}]
+    set ::integrator_row($name) [list $y0 $height $kind $tap]
+    set bottom [expr {$y0 + $height + 0.5 + ($gates - 1) * 0.55 + 0.28 + $gap}]
   }
   return $bottom
 }
 
-proc integrator_track_y {row ch idx} {
-  lassign $::integrator_row($row) y0 h
-  if {$ch eq "g"} { return [expr {$y0 + $h + 0.5 + $idx * 0.55}] }
-  return [expr {$y0 - 0.5 - $idx * 0.55}]
+proc integrator_track_y {row channel index} {
+  lassign $::integrator_row($row) y0 height
+  if {$channel eq "g"} { return [expr {$y0 + $height + 0.5 + $index * 0.55}] }
+  return [expr {$y0 - 0.5 - $index * 0.55}]
 }
 
-proc integrator_tap_y {row} { lindex $::integrator_row($row) 5 }
+proc integrator_tap_y {row} { lindex $::integrator_row($row) 3 }
 
-# one point of a net on a track; tracks are drawn at the end, over the span of their points
-proc integrator_point {row ch idx net x} {
-  dict lappend ::integrator_tracks [list $row $ch $idx $net] $x
+# tracks are drawn last, each over the span of its points
+proc integrator_point {row channel index net x} {
+  dict lappend ::integrator_tracks [list $row $channel $index $net] $x
 }
 
-# one MOS unit with every stripe taken down to its track or, for the tap's own net, to the tap strip
-proc integrator_unit {row kind tapnet x strk gtrk spec} {
-  lassign $spec dev w l nf snet dnet gnet orient
+# The generator's gate via strips sit 0.15 um from the drain strips (M2.b), so gates are contacted on Metal1 at
+# the top only (viagate 0, botc 0) and taken up to their tracks from there.
+proc integrator_unit {row kind tap_net x drain_tracks gate_tracks spec} {
+  lassign $spec device w l nf source drain gate orient
   lassign $::integrator_row($row) y0
   set tap [integrator_tap_y $row]
-  set off [expr {$kind eq "p" ? 0.46 : 0.15}]
-  set a [expr {$kind eq "p" ? 0.31 : 0.18}]
+  set offset [expr {$kind eq "p" ? 0.46 : 0.15}]
+  set active [expr {$kind eq "p" ? 0.31 : 0.18}]
   set pitch [expr {$l + 0.38}]
-  set width [expr {2 * $off + $nf * $pitch}]
+  set width [expr {2 * $offset + $nf * $pitch}]
   set type [expr {$kind eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-  set name ${dev}_[incr ::integrator_count]
+  set name ${device}_[incr ::integrator_count]
   device $name $type $x $y0 [list w $w l $l nf $nf conn_gates 1 viagate 0 botc 0] [expr {$orient eq "sideways" ? "sideways" : ""}]
   set flip [expr {$orient eq "sideways"}]
 
   # sources and drains
   for {set j 0} {$j <= $nf} {incr j} {
-    set sx [expr {$off + $j * $pitch}]
-    set sx [expr {$flip ? $x + $width - $sx : $x + $sx}]
-    set net [expr {$j % 2 ? $snet : $dnet}]
-    if {$net eq $tapnet} {
-      draw_path metal1 0.3 $sx [expr {$y0 + $a + 0.3}] $sx $tap
-    } else {
-      set ty [integrator_track_y $row s [dict get $strk $net]]
-      draw_path metal2 0.2 $sx [expr {$y0 + $a + 0.3}] $sx $ty
-      integrator_via $sx $ty 2 3
-      integrator_point $row s [dict get $strk $net] $net $sx
+    set stripe_x [expr {$offset + $j * $pitch}]
+    set stripe_x [expr {$flip ? $x + $width - $stripe_x : $x + $stripe_x}]
+    set net [expr {$j % 2 ? $source : $drain}]
+    if {$net eq $tap_net} {
+      draw_path metal1 0.3 $stripe_x [expr {$y0 + $active + 0.3}] $stripe_x $tap
+      continue
     }
+    set index [dict get $drain_tracks $net]
+    set track_y [integrator_track_y $row s $index]
+    draw_path metal2 0.2 $stripe_x [expr {$y0 + $active + 0.3}] $stripe_x $track_y
+    integrator_via $stripe_x $track_y 2 3
+    integrator_point $row s $index $net $stripe_x
   }
 
-  # gate
-  set gy [expr {$y0 + $a + $w + 0.22}]
-  set gx [expr {$off + 0.19 + $l / 2.0}]
-  set gx [expr {$flip ? $x + $width - $gx : $x + $gx}]
-  if {$gnet eq $tapnet} {
-    set sx [expr {$flip ? $x + $width - $off : $x + $off}]
-    integrator_box metal1 [expr {$sx - 0.15}] [expr {$y0 + $a + $w - 0.3}] [expr {$sx + 0.15}] [expr {$gy + 0.08}]
+  # gate, or for a dummy its tie to the outer stripe
+  set gate_y [expr {$y0 + $active + $w + 0.22}]
+  set gate_x [expr {$offset + 0.19 + $l / 2.0}]
+  set gate_x [expr {$flip ? $x + $width - $gate_x : $x + $gate_x}]
+  if {$gate eq $tap_net} {
+    set stripe_x [expr {$flip ? $x + $width - $offset : $x + $offset}]
+    integrator_box metal1 [expr {$stripe_x - 0.15}] [expr {$y0 + $active + $w - 0.3}] [expr {$stripe_x + 0.15}] [expr {$gate_y + 0.08}]
   } else {
-    set ty [integrator_track_y $row g [dict get $gtrk $gnet]]
-    draw_path metal1 0.2 $gx $gy $gx $ty
-    integrator_via $gx $ty 1 3
-    integrator_point $row g [dict get $gtrk $gnet] $gnet $gx
+    set index [dict get $gate_tracks $gate]
+    set track_y [integrator_track_y $row g $index]
+    draw_path metal1 0.2 $gate_x $gate_y $gate_x $track_y
+    integrator_via $gate_x $track_y 1 3
+    integrator_point $row g $index $gate $gate_x
   }
   return [expr {$x + $width}]
 }
 
-# a group of units side by side over one tap strip; p groups get their n-well
-proc integrator_group {name row kind x strk gtrk units {gap ""}} {
-  if {$gap eq ""} { set gap [expr {$kind eq "p" ? 0.0 : 0.3}] }
-  set tapnet [expr {$kind eq "p" ? "vdd" : "vss"}]
+# units side by side over one tap strip, with the n-well for PMOS
+proc integrator_group {row kind x drain_tracks gate_tracks units} {
+  set gap [expr {$kind eq "p" ? 0.0 : 0.3}]
+  set tap_net [expr {$kind eq "p" ? "vdd" : "vss"}]
   set x0 $x
-  foreach u $units {
-    set x [expr {[integrator_unit $row $kind $tapnet $x $strk $gtrk $u] + $gap}]
+  foreach unit $units {
+    set x [expr {[integrator_unit $row $kind $tap_net $x $drain_tracks $gate_tracks $unit] + $gap}]
   }
   set x1 [expr {$x - $gap}]
   set tap [integrator_tap_y $row]
   integrator_tap $kind [expr {$x0 - 0.3}] [expr {$tap - 0.18}] [expr {$x1 + 0.3}] [expr {$tap + 0.18}]
   if {$kind eq "p"} {
-    lassign $::integrator_row($row) y0 h
-    integrator_box nwell [expr {$x0 - 0.6}] [expr {$tap - 0.6}] [expr {$x1 + 0.6}] [expr {$y0 + $h}]
+    lassign $::integrator_row($row) y0 height
+    integrator_box nwell [expr {$x0 - 0.6}] [expr {$tap - 0.6}] [expr {$x1 + 0.6}] [expr {$y0 + $height}]
   }
-  set ::integrator_group($name) [list $x0 $x1]
   return $x1
 }
 
-# a vertical Metal4 trunk at x joining a net's tracks ("ROW.ch" or "ROW.ch.idx"), the rails, or bare heights
+# A Metal4 trunk at x joins a net's tracks (ROW.s or ROW.g, with .INDEX where the net has two), the rails, and
+# bare heights where a via stack already reaches Metal4.
 proc integrator_trunk {net x ends} {
-  set ys {}
-  foreach e $ends {
-    if {[string is double $e]} { lappend ys $e; continue }
-    if {$e eq "vdd" || $e eq "vss"} {
-      set y [expr {$e eq "vdd" ? $::integrator_height - 1.0 : 1.0}]
-      integrator_via $x $y 3 4
-      lappend ys $y
+  set heights {}
+  foreach end $ends {
+    if {[string is double $end]} {
+      lappend heights $end
       continue
     }
-    lassign [split $e .] row ch idx
-    if {$idx eq ""} {
-      set found {}
-      foreach k [dict keys $::integrator_tracks] {
-        if {[lindex $k 0] eq $row && [lindex $k 1] eq $ch && [lindex $k 3] eq $net} { lappend found [lindex $k 2] }
-      }
-      if {[llength [lsort -unique $found]] != 1} { error "trunk $net at $x: $e has tracks {$found}" }
-      set idx [lindex $found 0]
+    if {$end in {vdd vss}} {
+      set y [expr {$end eq "vdd" ? $::integrator_height - 1.0 : 1.0}]
+      integrator_via $x $y 3 4
+      lappend heights $y
+      continue
     }
-    set y [integrator_track_y $row $ch $idx]
+    lassign [split $end .] row channel index
+    if {$index eq ""} {
+      set found {}
+      foreach key [dict keys $::integrator_tracks] {
+        lassign $key key_row key_channel key_index key_net
+        if {$key_row eq $row && $key_channel eq $channel && $key_net eq $net} { lappend found $key_index }
+      }
+      if {[llength [lsort -unique $found]] != 1} { error "trunk $net at $x: $end has tracks {$found}" }
+      set index [lindex $found 0]
+    }
+    set y [integrator_track_y $row $channel $index]
     integrator_via $x $y 3 4
-    integrator_point $row $ch $idx $net $x
-    lappend ys $y
+    integrator_point $row $channel $index $net $x
+    lappend heights $y
   }
-  set y0 [tcl::mathfunc::min {*}$ys]
-  set y1 [tcl::mathfunc::max {*}$ys]
-  foreach t $::integrator_trunks {
-    lassign $t n tx ty0 ty1
-    if {$n ne $net && abs($tx - $x) < 0.6 && $ty0 < $y1 + 0.6 && $y0 < $ty1 + 0.6} {
-      error "trunk $net at $x meets $n at $tx"
+  set y0 [tcl::mathfunc::min {*}$heights]
+  set y1 [tcl::mathfunc::max {*}$heights]
+  foreach trunk $::integrator_trunks {
+    lassign $trunk other other_x other_y0 other_y1
+    if {$other ne $net && abs($other_x - $x) < 0.6 && $other_y0 < $y1 + 0.6 && $y0 < $other_y1 + 0.6} {
+      error "trunk $net at $x meets $other at $other_x"
     }
   }
   lappend ::integrator_trunks [list $net $x $y0 $y1]
   draw_path metal4 0.3 $x $y0 $x $y1
 }
 
-# every track over the span of its points, after a check that tracks sharing a height do not meet
 proc integrator_draw_tracks {} {
   set spans {}
-  dict for {k xs} $::integrator_tracks {
-    lassign $k row ch idx net
-    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.28}]
-    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.28}]
-    foreach s $spans {
-      lassign $s sk sx0 sx1
-      if {[lrange $sk 0 2] eq [lrange $k 0 2] && $sx0 < $x1 + 0.3 && $x0 < $sx1 + 0.3} {
-        error "track $k ($x0 .. $x1) meets $sk ($sx0 .. $sx1)"
+  dict for {key points} $::integrator_tracks {
+    lassign $key row channel index net
+    set x0 [expr {[tcl::mathfunc::min {*}$points] - 0.28}]
+    set x1 [expr {[tcl::mathfunc::max {*}$points] + 0.28}]
+    foreach span $spans {
+      lassign $span other other_x0 other_x1
+      if {[lrange $other 0 2] eq [lrange $key 0 2] && $other_x0 < $x1 + 0.3 && $x0 < $other_x1 + 0.3} {
+        error "track $key ($x0 .. $x1) meets $other ($other_x0 .. $other_x1)"
       }
     }
-    lappend spans [list $k $x0 $x1]
-    set y [integrator_track_y $row $ch $idx]
+    lappend spans [list $key $x0 $x1]
+    set y [integrator_track_y $row $channel $index]
     draw_path metal3 0.3 $x0 $y $x1 $y
   }
 }
 
-# tap strip to a supply rail through a Metal4 trunk
+# The Metal1 pad lies along the tap strip, because one across it notches against the source straps (M1.b).
+# Wells and the substrate join the taps in extraction, so a tap that misses its rail still passes LVS.
 proc integrator_tap_trunk {row x net} {
   set y [integrator_tap_y $row]
   integrator_via $x $y 1 4 {1}
   integrator_trunk $net $x [list $y $net]
 }
 
-# a MIM cap's top plate taken up past its bottom plate to Metal4 through TopVia1; returns the Metal4 point
-proc integrator_cap_top {b side {at ""}} {
-  lassign $b x0 y0 x1 y1
-  set xc [expr {($x0 + $x1) / 2.0}]
-  set yc [expr {($y0 + $y1) / 2.0}]
-  if {$at ne ""} { if {$side eq "up"} { set xc $at } else { set yc $at } }
+# a MIM top plate out past its bottom plate and down through TopVia1 to Metal4; returns the Metal4 point
+proc integrator_cap_top {bbox side {at ""}} {
+  lassign $bbox x0 y0 x1 y1
+  set center_x [expr {($x0 + $x1) / 2.0}]
+  set center_y [expr {($y0 + $y1) / 2.0}]
+  if {$at ne ""} { if {$side eq "up"} { set center_x $at } else { set center_y $at } }
   switch $side {
     up {
-      integrator_box metal6 [expr {$xc - 1.0}] [expr {$y1 - 3.0}] [expr {$xc + 1.0}] [expr {$y1 + 2.4}]
-      set p [list $xc [expr {$y1 + 1.4}]]
+      integrator_box metal6 [expr {$center_x - 1.0}] [expr {$y1 - 3.0}] [expr {$center_x + 1.0}] [expr {$y1 + 2.4}]
+      set point [list $center_x [expr {$y1 + 1.4}]]
     }
     left {
-      integrator_box metal6 0.3 [expr {$yc - 1.0}] [expr {$x0 + 3.0}] [expr {$yc + 1.0}]
-      set p [list 1.3 $yc]
+      integrator_box metal6 0.3 [expr {$center_y - 1.0}] [expr {$x0 + 3.0}] [expr {$center_y + 1.0}]
+      set point [list 1.3 $center_y]
     }
     right {
-      integrator_box metal6 [expr {$x1 - 3.0}] [expr {$yc - 1.0}] [expr {$x1 + 2.4}] [expr {$yc + 1.0}]
-      set p [list [expr {$x1 + 1.4}] $yc]
+      integrator_box metal6 [expr {$x1 - 3.0}] [expr {$center_y - 1.0}] [expr {$x1 + 2.4}] [expr {$center_y + 1.0}]
+      set point [list [expr {$x1 + 1.4}] $center_y]
     }
   }
-  lassign $p px py
-  integrator_box metal5 [expr {$px - 0.5}] [expr {$py - 0.5}] [expr {$px + 0.5}] [expr {$py + 0.5}]
-  draw_via $px $py 5 6 0.62
-  integrator_via $px $py 4 5
-  return $p
+  lassign $point x y
+  integrator_box metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+  draw_via $x $y 5 6 0.62
+  integrator_via $x $y 4 5
+  return $point
 }
 
-# a MIM cap's bottom plate out to Metal4, far enough from the MIM for Via4; returns the Metal4 point
-proc integrator_cap_bottom {b side at} {
-  lassign $b x0 y0 x1 y1
+# Via4 keeps 0.81 um from the MIM (MIM.i), so the bottom plate is brought out on Metal5 first.
+proc integrator_cap_bottom {bbox side at} {
+  lassign $bbox x0 y0 x1 y1
   switch $side {
-    down  { integrator_box metal5 [expr {$at - 0.5}] 0.6 [expr {$at + 0.5}] [expr {$y0 + 0.5}]; set p [list $at 1.0] }
-    right { integrator_box metal5 [expr {$x1 - 0.5}] [expr {$at - 0.5}] [expr {$x1 + 1.2}] [expr {$at + 0.5}]; set p [list [expr {$x1 + 0.7}] $at] }
-    left  { integrator_box metal5 [expr {$x0 - 1.2}] [expr {$at - 0.5}] [expr {$x0 + 0.5}] [expr {$at + 0.5}]; set p [list [expr {$x0 - 0.7}] $at] }
-    up    { integrator_box metal5 [expr {$at - 0.5}] [expr {$y1 - 0.5}] [expr {$at + 0.5}] [expr {$y1 + 1.2}]; set p [list $at [expr {$y1 + 0.7}]] }
+    down {
+      integrator_box metal5 [expr {$at - 0.5}] 0.6 [expr {$at + 0.5}] [expr {$y0 + 0.5}]
+      set point [list $at 1.0]
+    }
+    right {
+      integrator_box metal5 [expr {$x1 - 0.5}] [expr {$at - 0.5}] [expr {$x1 + 1.2}] [expr {$at + 0.5}]
+      set point [list [expr {$x1 + 0.7}] $at]
+    }
+    up {
+      integrator_box metal5 [expr {$at - 0.5}] [expr {$y1 - 0.5}] [expr {$at + 0.5}] [expr {$y1 + 1.2}]
+      set point [list $at [expr {$y1 + 0.7}]]
+    }
   }
-  integrator_via {*}$p 4 5
-  return $p
+  integrator_via {*}$point 4 5
+  return $point
 }
 
 proc integrator {} {
@@ -412,98 +429,102 @@ proc integrator {} {
   set c10 [device C10 cap_cmim 35.2 3.0 {w 46.5 l 46.5}]
   set c12 [device C12 cap_cmim 85.9 3.0 {w 23.2 l 23.2}]
   set c13 [device C13 cap_cmim 85.9 29.4 {w 11.6 l 11.6}]
-  set r1a [device R1a rppd 113.3 3.0 {w 0.5 l 20 bar 0}]
-  set r1b [device R1b rppd 113.3 26.9 {w 0.5 l 20 bar 0}]
-  set r1c [device R1c rppd 116.8 26.9 {w 0.5 l 20 bar 0}]
-  set r1d [device R1d rppd 116.8 3.0 {w 0.5 l 20 bar 0}]
+  device R1a rppd 113.3 3.0 {w 0.5 l 20 bar 0}
+  device R1b rppd 113.3 26.9 {w 0.5 l 20 bar 0}
+  device R1c rppd 116.8 26.9 {w 0.5 l 20 bar 0}
+  device R1d rppd 116.8 3.0 {w 0.5 l 20 bar 0}
   set c1 [device C1 cap_cmim 122.3 3.0 {w 23.2 l 23.2}]
-  set r3 [device R3 rppd 133.23 31.0 {w 0.5 l 10 bar 0}]
+  device R3 rppd 133.23 31.0 {w 0.5 l 10 bar 0}
   set c2 [device C2 cap_cmim 149.7 3.0 {w 36 l 36}]
   set c9 [device C9 cap_cmim 189.9 3.0 {w 26 l 26}]
   set c5 [device C5 cap_cmim 222.1 3.0 {w 45 l 45}]
-  set c6 [device C6 cap_cmim 271.3 3.0 {w 6.5 l 6.5}]
+  set c6 [device C6 cap_cmim 271.3 51.7 {w 6.5 l 6.5}]
 
   # device rows
-  set ::integrator_row(C) [list 60.5 0 0 5 n 0]
+  set ::integrator_row(C) [list 60.5 0 n 0]
   set top [integrator_rows 62.5 {
     N2 n 2.68 4 6 0.5
     N1 n 2.55 3 8 0.5
     P2 p 2.68 1 4 0.3
     P1 p 2.68 2 6 0
   }]
-  set height [expr {$top + 2.4}]
+  set height [expr {round(($top + 2.4) * 10) / 10.0}]
   set ::integrator_height $height
 
-  # input pair in its ring, then the bias and tail sources
-  set a {M1 2 0.13 2 s1 dl gl}
-  set b {M2 2 0.13 2 s2 dr gr}
-  set d {dummy 2 0.13 2 vdd vdd vdd}
-  set units [list $d]
-  foreach i {1 2 3 4 5} { lappend units $a $b $b $a }
-  lappend units $d
-  integrator_group pair P1 p 5.0 {s1 0 s2 1 dl 2 dr 3} {gl 0 gr 1} $units
+  # input pair, then the bias and tail sources with M9 at their centre
+  set left {M1 2 0.13 2 s1 dl gl}
+  set right {M2 2 0.13 2 s2 dr gr}
+  set dummy {dummy 2 0.13 2 vdd vdd vdd}
+  set units [list $dummy]
+  foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
+  lappend units $dummy
+  integrator_group P1 p 5.0 {s1 0 s2 1 dl 2 dr 3} {gl 0 gr 1} $units
 
-  set a {M10 2 0.5 4 vdd s1 ib_int}
-  set b {M11 2 0.5 4 vdd s2 ib_int}
-  set d {dummy 2 0.5 2 vdd vdd vdd}
-  set units [list {M23 2 1 1 vdd vcp vcp} $d {M12 2 0.5 2 vdd vb ib_int} {M13 2 0.5 2 vdd vn ib_int} {M20 2 0.5 2 vdd vcn ib_int} $d]
-  lappend units $a $b $b $a $a $b {M9 2 0.5 2 vdd ib_int ib_int} $b $a $a $b $b $a $d
-  integrator_group bias_p P1 p 53.0 {s1 0 s2 1 vb 2 vn 3 vcp 4 ib_int 4 vcn 5} {ib_int 0 vcp 1} $units
+  set left {M10 2 0.5 4 vdd s1 ib_int}
+  set right {M11 2 0.5 4 vdd s2 ib_int}
+  set dummy {dummy 2 0.5 2 vdd vdd vdd}
+  set units [list {M23 2 1 1 vdd vcp vcp} $dummy {M12 2 0.5 2 vdd vb ib_int} {M13 2 0.5 2 vdd vn ib_int} {M20 2 0.5 2 vdd vcn ib_int} $dummy]
+  lappend units $left $right $right $left $left $right {M9 2 0.5 2 vdd ib_int ib_int}
+  lappend units $right $left $left $right $right $left $dummy
+  integrator_group P1 p 53.0 {s1 0 s2 1 vb 2 vn 3 vcp 4 ib_int 4 vcn 5} {ib_int 0 vcp 1} $units
 
   # output mirror and its cascodes
-  set a {M6 2 0.2 4 vdd pl pm}
-  set b {M7 2 0.2 4 vdd pc pm}
-  set d {dummy 2 0.2 4 vdd vdd vdd}
-  set units [list $d]
-  foreach i {1 2 3 4 5} { lappend units $a $b $b $a }
-  lappend units $d
-  integrator_group mirror_p P2 p 38.0 {pl 0 pc 1} {pm 0} $units
-  set a {M38 2 0.2 4 pl pm vcp}
-  set b {M25 2 0.2 4 pc o vcp}
-  set units [list $d]
-  foreach i {1 2 3 4 5} { lappend units $a $b $b $a }
-  lappend units $d
-  integrator_group cascode_p P2 p 114.0 {pl 0 pc 1 pm 2 o 3} {vcp 0} $units
+  set left {M6 2 0.2 4 vdd pl pm}
+  set right {M7 2 0.2 4 vdd pc pm}
+  set dummy {dummy 2 0.2 4 vdd vdd vdd}
+  set units [list $dummy]
+  foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
+  lappend units $dummy
+  integrator_group P2 p 38.0 {pl 0 pc 1} {pm 0} $units
+  set left {M38 2 0.2 4 pl pm vcp}
+  set right {M25 2 0.2 4 pc o vcp}
+  set units [list $dummy]
+  foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
+  lappend units $dummy
+  integrator_group P2 p 114.0 {pl 0 pc 1 pm 2 o 3} {vcp 0} $units
 
   # NMOS bias, cascodes and mirrors
-  integrator_group bias_n N1 n 16.0 {vb 0 vr 1 vn 2 vcp 4 vcn 5} {vcn 0 vb 1 vn 2} {
+  integrator_group N1 n 16.0 {vb 0 vr 1 vn 2 vcp 4 vcn 5} {vcn 0 vb 1 vn 2} {
     {M16 2 1 1 vr vb vb} {M17 2 1 1 vss vn vn} {M22 2 1 1 vss vcp vn} {M21 2 5 1 vss vcn vcn}
   }
-  set d {dummy 2 0.3 4 vss vss vss}
-  set units [list $d]
+  set dummy {dummy 2 0.3 4 vss vss vss}
+  set units [list $dummy]
   foreach i {1 2 3} {
     lappend units {M35 2 0.3 4 nl dl vcn} {M36 2 0.3 4 nr dr vcn} {M37 2 0.3 4 nm pm vcn} {M24 2 0.3 4 nc o vcn}
     lappend units {M24 2 0.3 4 nc o vcn} {M37 2 0.3 4 nm pm vcn} {M36 2 0.3 4 nr dr vcn} {M35 2 0.3 4 nl dl vcn}
   }
-  lappend units $d
-  integrator_group cascode_n N1 n 33.0 {dl 0 dr 1 pm 2 o 3 nl 4 nr 5 nm 6 nc 7} {vcn 0} $units
-  set d {dummy 2 0.8 4 vss vss vss}
-  set units [list $d]
+  lappend units $dummy
+  integrator_group N1 n 33.0 {dl 0 dr 1 pm 2 o 3 nl 4 nr 5 nm 6 nc 7} {vcn 0} $units
+
+  # M8 takes 2.045 um fingers, the grid's nearest to 32.75u over 16.
+  set dummy {dummy 2 0.8 4 vss vss vss}
+  set units [list $dummy]
   foreach i {1 2} {
     lappend units {M3 2 0.8 4 vss nl dl} {M4 2 0.8 4 vss nr dr} {M5 2 0.8 4 vss nm dl} {M8 2.045 0.8 4 vss nc dr}
     lappend units {M8 2.045 0.8 4 vss nc dr} {M5 2 0.8 4 vss nm dl} {M4 2 0.8 4 vss nr dr} {M3 2 0.8 4 vss nl dl}
   }
-  lappend units $d
-  integrator_group mirror_n N1 n 121.5 {nl 4 nr 5 nm 6 nc 7} {dl 1 dr 2} $units
+  lappend units $dummy
+  integrator_group N1 n 121.5 {nl 4 nr 5 nm 6 nc 7} {dl 1 dr 2} $units
 
-  # auto-zero switches, the vrst follower, and the steering, reset and dump switches
-  integrator_group autozero N2 n 5.0 {vaz 0 gr 1 gl 2 o 3} {az 0 az_b 1} {
+  # auto-zero switches, vrst follower, then the steering, dump and reset switches
+  integrator_group N2 n 5.0 {vaz 0 gr 1 gl 2 o 3} {az 0 az_b 1} {
     {M26 1 0.13 1 gr vaz az} {M28 0.5 0.13 1 gr gr az_b} {M29 0.5 0.13 1 gl gl az_b sideways} {M27 1 0.13 1 gl o az sideways}
   }
   set units {}
   foreach i {1 2 3 4 5 6} { lappend units {M18 2 1 8 vrst vdd vb} }
   foreach i {1 2 3 4 5 6} { lappend units {M19 2 1 8 vss vrst vn} }
-  integrator_group follower N2 n 72.0 {vdd 0 vrst 3} {vb 0 vn 1} $units
-  integrator_group switch_n N2 n 248.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
+  integrator_group N2 n 72.0 {vdd 0 vrst 3} {vb 0 vn 1} $units
+  integrator_group N2 n 248.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
     {M44 2 0.13 1 o cz rst} {M40 2 0.13 2 dx dump rst_b} {M42 2 0.13 2 vrst dump rst} {M30 2 0.13 2 dx o gate_b}
     {M31 2 0.13 2 vint o gate sideways} {M46 0.8 0.13 1 vint vint gate_b} {M33 1 0.13 1 vrst vint rst}
   }
-  integrator_group switch_p N2 p 262.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
+  integrator_group N2 p 262.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
     {M34 1 0.13 1 vrst vint rst_b} {M32 2 0.13 2 vint o gate_b sideways} {M39 2 0.13 2 dx o gate}
     {M41 2 0.13 2 dx dump rst} {M43 2 0.13 2 vrst dump rst_b} {M45 2 0.13 1 o cz rst_b}
   }
 
-  # degeneration resistor beside the NMOS bias, its ring on the row's tap strip
+  # Degeneration beside the NMOS bias. The row's tap strip stops short of R2's own ring, because overlapping
+  # contact rows merge into bars that fail CntB.
   set tap [integrator_tap_y N1]
   device R2 rhigh 4.0 [expr {$tap - 0.46}] {w 8 l 2.4 bar 0}
   integrator_tap n 14.3 [expr {$tap - 0.18}] 217.26 [expr {$tap + 0.18}]
@@ -514,7 +535,7 @@ proc integrator {} {
   draw_path metal2 0.3 {*}$s2 11.0 [lindex $s2 1]
   integrator_via 11.0 [lindex $s2 1] 2 4
 
-  # ring around the input pair, and one n-well over both PMOS rows
+  # ring around the input pair, one n-well over both PMOS rows
   set ring [expr {$height - 1.3}]
   set bottom [expr {[integrator_tap_y P1] - 0.18}]
   integrator_tap p 3.9 $bottom 4.26 [expr {$ring + 0.18}]
@@ -531,16 +552,15 @@ proc integrator {} {
   draw_port vss metal3 [expr {$width / 2.0}] 1.0
 
   # cap plates
-  foreach b [list $c3 $c4] name {inn inp} {
-    lassign [integrator_cap_top $b left] x y
+  foreach bbox [list $c3 $c4] name {inn inp} {
+    lassign [integrator_cap_top $bbox left] x y
     integrator_via $x $y 2 4
-    draw_path metal2 0.3 0 $y $x $y
+    integrator_box metal2 0 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
     draw_port $name metal2 0.15 $y input
   }
-  set gl [integrator_cap_bottom $c3 right 45.0]
+  integrator_cap_bottom $c3 right 45.0
   integrator_box metal5 29.7 15.5 32.2 16.5
   integrator_via 31.7 16.0 4 5
-  set gr {31.7 16.0}
   set vb_c10 [integrator_cap_top $c10 up 58.44]
   set vb_c12 [integrator_cap_top $c12 right]
   set vaz_c13 [integrator_cap_top $c13 up]
@@ -549,13 +569,14 @@ proc integrator {} {
   set cz_c9 [integrator_cap_top $c9 up 214.0]
   set dump_c5 [integrator_cap_top $c5 up 250.0]
   set vint_c6 [integrator_cap_top $c6 up]
-  foreach {b xs} [list $c10 {40.0 59.0 78.0} $c1 {128.0 141.0} $c2 {155.0 175.0} $c9 {193.0 210.0} $c5 {230.0 260.0} $c6 {273.0}] {
-    foreach x $xs { integrator_via {*}[integrator_cap_bottom $b down $x] 3 5 }
+  foreach {bbox xs} [list $c10 {40.0 59.0 78.0} $c1 {128.0 141.0} $c2 {155.0 175.0} $c9 {193.0 210.0} $c5 {230.0 260.0}] {
+    foreach x $xs { integrator_via {*}[integrator_cap_bottom $bbox down $x] 3 5 }
   }
+  integrator_box metal5 267.8 48.7 271.8 52.2
   integrator_box metal5 86.5 27.0 87.5 29.8
   set vdd_c13 [integrator_cap_bottom $c13 up 88.0]
 
-  # R1 in four series pieces, rings to vss
+  # R1 in four pieces in series, rings to vss
   draw_path metal2 0.3 114.57 24.73 114.57 28.07
   draw_path metal2 0.3 114.57 48.63 118.07 48.63
   draw_path metal2 0.3 118.07 28.07 118.07 24.73
@@ -568,7 +589,7 @@ proc integrator {} {
     draw_path metal1 0.3 $x 25.44 $x 27.36
   }
 
-  # R3 from vrst to vaz, over C1
+  # R3 over C1
   integrator_via 134.5 32.17 2 4
   draw_path metal2 0.3 134.5 42.73 137.0 42.73
   integrator_via 137.0 42.73 2 4
@@ -631,22 +652,22 @@ proc integrator {} {
 
   # ports
   set y [integrator_track_y P1 g 0]
-  draw_path metal2 0.3 76.0 $y 76.0 $height
+  integrator_box metal2 75.85 $y 76.15 $height
   integrator_via 76.0 $y 2 3
   integrator_point P1 g 0 ib_int 76.0
   draw_port ib_int metal2 76.0 [expr {$height - 2.2}] input
   foreach net {az az_b gate gate_b rst rst_b} x {32.6 33.4 218.3 219.1 219.9 220.7} {
-    draw_path metal2 0.3 $x 0 $x 2.6
+    integrator_box metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 2.6
     integrator_via $x 2.6 2 4
     integrator_trunk $net $x {2.6 N2.g}
     draw_port $net metal2 $x 2.3 input
   }
-  foreach net {vint vrst} idx {5 3} {
-    set y [integrator_track_y N2 s $idx]
+  foreach net {vint vrst} index {5 3} {
+    set y [integrator_track_y N2 s $index]
     set x [expr {$width - 0.6}]
-    integrator_point N2 s $idx $net $x
+    integrator_point N2 s $index $net $x
     integrator_via $x $y 2 3
-    draw_path metal2 0.3 $x $y $width $y
+    integrator_box metal2 $x [expr {$y - 0.15}] $width [expr {$y + 0.15}]
     draw_port $net metal2 [expr {$width - 0.15}] $y output
   }
 
