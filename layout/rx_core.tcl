@@ -637,12 +637,12 @@ proc integrator {} {
   integrator_trunk dump 250.0 [list [lindex $dump_c5 1] N2.s]
   integrator_trunk vint [lindex $vint_c6 0] [list [lindex $vint_c6 1] N2.s]
 
-  # supplies
+  # supplies; the vss trunks at 32.6 and 216.0 also part the clock trunks from gl, gr and cz
   integrator_trunk vdd 205.0 {N2.s vdd}
   integrator_trunk vdd 88.0 [list [lindex $vdd_c13 1] vdd]
   foreach x {6.0 20.0 36.0 70.0 88.0 106.0 126.0} { integrator_tap_trunk P1 $x vdd }
   foreach x {45.0 80.0 100.0 140.0 160.0 184.0} { integrator_tap_trunk P2 $x vdd }
-  foreach x {50.0 84.4 140.0 160.0 200.0 216.0} { integrator_tap_trunk N1 $x vss }
+  foreach x {32.6 50.0 84.4 140.0 160.0 200.0 216.0} { integrator_tap_trunk N1 $x vss }
   foreach x {76.0 150.5 195.0 253.0} { integrator_tap_trunk N2 $x vss }
   integrator_tap_trunk N2 266.0 vdd
   set y [integrator_tap_y N2]
@@ -656,7 +656,7 @@ proc integrator {} {
   integrator_via 76.0 $y 2 3
   integrator_point P1 g 0 ib_int 76.0
   draw_port ib_int metal2 76.0 [expr {$height - 2.2}] input
-  foreach net {az az_b gate gate_b rst rst_b} x {32.6 33.4 218.3 219.1 219.9 220.7} {
+  foreach net {az az_b gate gate_b rst rst_b} x {33.6 34.4 218.3 219.1 219.9 220.7} {
     integrator_box metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 2.6
     integrator_via $x 2.6 2 4
     integrator_trunk $net $x {2.6 N2.g}
