@@ -444,9 +444,9 @@ proc integrator {} {
   set ::integrator_row(C) [list 60.5 0 n 0]
   set top [integrator_rows 62.5 {
     N2 n 2.68 4 6 0.5
-    N1 n 2.55 3 8 0.5
-    P2 p 2.68 1 4 0.3
-    P1 p 2.68 2 6 0
+    N1 n 2.55 3 10 0.5
+    P2 p 2.68 1 5 0.3
+    P1 p 2.68 3 6 0
   }]
   set height [expr {round(($top + 2.4) * 10) / 10.0}]
   set ::integrator_height $height
@@ -458,7 +458,7 @@ proc integrator {} {
   set units [list $dummy]
   foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
   lappend units $dummy
-  integrator_group P1 p 5.0 {s1 0 s2 1 dl 2 dr 3} {gl 0 gr 1} $units
+  integrator_group P1 p 5.0 {dl 0 s1 1 s2 2 dr 3} {gl 0 gr 2} $units
 
   set left {M10 2 0.5 4 vdd s1 ib_int}
   set right {M11 2 0.5 4 vdd s2 ib_int}
@@ -466,7 +466,7 @@ proc integrator {} {
   set units [list {M23 2 1 1 vdd vcp vcp} $dummy {M12 2 0.5 2 vdd vb ib_int} {M13 2 0.5 2 vdd vn ib_int} {M20 2 0.5 2 vdd vcn ib_int} $dummy]
   lappend units $left $right $right $left $left $right {M9 2 0.5 2 vdd ib_int ib_int}
   lappend units $right $left $left $right $right $left $dummy
-  integrator_group P1 p 53.0 {s1 0 s2 1 vb 2 vn 3 vcp 4 ib_int 4 vcn 5} {ib_int 0 vcp 1} $units
+  integrator_group P1 p 53.0 {vb 0 s1 1 s2 2 vn 3 vcp 4 ib_int 4 vcn 5} {ib_int 0 vcp 1} $units
 
   # output mirror and its cascodes
   set left {M6 2 0.2 4 vdd pl pm}
@@ -481,7 +481,7 @@ proc integrator {} {
   set units [list $dummy]
   foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
   lappend units $dummy
-  integrator_group P2 p 114.0 {pl 0 pc 1 pm 2 o 3} {vcp 0} $units
+  integrator_group P2 p 114.0 {pl 0 pc 1 pm 2 o 4} {vcp 0} $units
 
   # NMOS bias, cascodes and mirrors
   integrator_group N1 n 16.0 {vb 0 vr 1 vn 2 vcp 4 vcn 5} {vcn 0 vb 1 vn 2} {
@@ -494,7 +494,7 @@ proc integrator {} {
     lappend units {M24 2 0.3 4 nc o vcn} {M37 2 0.3 4 nm pm vcn} {M36 2 0.3 4 nr dr vcn} {M35 2 0.3 4 nl dl vcn}
   }
   lappend units $dummy
-  integrator_group N1 n 33.0 {dl 0 dr 1 pm 2 o 3 nl 4 nr 5 nm 6 nc 7} {vcn 0} $units
+  integrator_group N1 n 33.0 {dl 0 pm 1 dr 2 nl 4 nr 5 nm 6 nc 7 o 9} {vcn 0} $units
 
   # M8 takes 2.045 um fingers, the grid's nearest to 32.75u over 16.
   set dummy {dummy 2 0.8 4 vss vss vss}
@@ -507,7 +507,7 @@ proc integrator {} {
   integrator_group N1 n 121.5 {nl 4 nr 5 nm 6 nc 7} {dl 1 dr 2} $units
 
   # auto-zero switches, vrst follower, then the steering, dump and reset switches
-  integrator_group N2 n 5.0 {vaz 0 gr 1 gl 2 o 3} {az 0 az_b 1} {
+  integrator_group N2 n 5.0 {gr 0 vaz 1 gl 2 o 4} {az 0 az_b 1} {
     {M26 1 0.13 1 gr vaz az} {M28 0.5 0.13 1 gr gr az_b} {M29 0.5 0.13 1 gl gl az_b sideways} {M27 1 0.13 1 gl o az sideways}
   }
   set units {}
@@ -559,8 +559,8 @@ proc integrator {} {
     draw_port $name metal2 0.15 $y input
   }
   integrator_cap_bottom $c3 right 45.0
-  integrator_box metal5 29.7 15.5 32.2 16.5
-  integrator_via 31.7 16.0 4 5
+  integrator_box metal5 29.7 15.5 33.2 16.5
+  integrator_via 32.7 16.0 4 5
   set vb_c10 [integrator_cap_top $c10 up 58.44]
   set vb_c12 [integrator_cap_top $c12 right]
   set vaz_c13 [integrator_cap_top $c13 up]
@@ -617,13 +617,13 @@ proc integrator {} {
   integrator_trunk s1 9.02 [list [lindex $s1 1] P1.s]
   integrator_trunk s2 11.0 [list [lindex $s2 1] P1.s]
   integrator_trunk dl 40.0 {P1.s N1.s}
-  integrator_trunk dr 41.0 {P1.s N1.s}
+  integrator_trunk dr 42.0 {P1.s N1.s}
   integrator_trunk dl 119.9 {N1.s N1.g}
   integrator_trunk dr 120.7 {N1.s N1.g}
   integrator_trunk gl 30.9 {45.0 P1.g N2.s}
-  integrator_trunk gr 31.7 {16.0 P1.g N2.s}
+  integrator_trunk gr 32.7 {16.0 P1.g N2.s}
   integrator_trunk pm 111.6 {P2.g P2.s N1.s}
-  integrator_trunk o 35.5 {N2.s.3 N1.s}
+  integrator_trunk o 36.5 {N2.s.4 N1.s}
   integrator_trunk o 115.5 {P2.s N1.s}
   integrator_trunk o 217.3 {N1.s N2.s.0}
 
@@ -637,12 +637,12 @@ proc integrator {} {
   integrator_trunk dump 250.0 [list [lindex $dump_c5 1] N2.s]
   integrator_trunk vint [lindex $vint_c6 0] [list [lindex $vint_c6 1] N2.s]
 
-  # supplies; the vss trunks at 32.6 and 216.0 also part the clock trunks from gl, gr and cz
+  # supplies; the vss trunks at 31.8, 33.6 and 216.0 also part gl, gr and cz from each other and the clocks
   integrator_trunk vdd 205.0 {N2.s vdd}
   integrator_trunk vdd 88.0 [list [lindex $vdd_c13 1] vdd]
   foreach x {6.0 20.0 36.0 70.0 88.0 106.0 126.0} { integrator_tap_trunk P1 $x vdd }
   foreach x {45.0 80.0 100.0 140.0 160.0 184.0} { integrator_tap_trunk P2 $x vdd }
-  foreach x {32.6 50.0 84.4 140.0 160.0 200.0 216.0} { integrator_tap_trunk N1 $x vss }
+  foreach x {31.8 33.6 50.0 84.4 140.0 160.0 200.0 216.0} { integrator_tap_trunk N1 $x vss }
   foreach x {76.0 150.5 195.0 253.0} { integrator_tap_trunk N2 $x vss }
   integrator_tap_trunk N2 266.0 vdd
   set y [integrator_tap_y N2]
@@ -656,7 +656,7 @@ proc integrator {} {
   integrator_via 76.0 $y 2 3
   integrator_point P1 g 0 ib_int 76.0
   draw_port ib_int metal2 76.0 [expr {$height - 2.2}] input
-  foreach net {az az_b gate gate_b rst rst_b} x {33.6 34.4 218.3 219.1 219.9 220.7} {
+  foreach net {az az_b gate gate_b rst rst_b} x {34.5 35.4 218.3 219.1 219.9 220.7} {
     integrator_box metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 2.6
     integrator_via $x 2.6 2 4
     integrator_trunk $net $x {2.6 N2.g}
