@@ -181,7 +181,7 @@ proc squarer {} {
 array set integrator_pad_direction {1 v 2 v 3 h 4 v 5 h}
 
 # Every metal of a stack gets a pad along its routing direction, because a bare 0.26 um stack fails the endcap
-# and minimum-area rules (M2.c1, M2.d and the like); across names the metals whose pad turns the other way.
+# and minimum-area rules (M2.c1, M2.d and the like). The list across names metals whose pad turns the other way.
 proc integrator_via {x y a b {across {}}} {
   for {set m $a} {$m <= $b} {incr m} {
     if {($::integrator_pad_direction($m) eq "v") != ($m in $across)} {
@@ -637,7 +637,8 @@ proc integrator {} {
   integrator_trunk dump 250.0 [list [lindex $dump_c5 1] N2.s]
   integrator_trunk vint [lindex $vint_c6 0] [list [lindex $vint_c6 1] N2.s]
 
-  # supplies; the vss trunks at 31.8, 33.6 and 216.0 also part gl, gr and cz from each other and the clocks
+  # supplies
+  # The vss trunks at 31.8, 33.6 and 216.0 also keep gl, gr and cz apart from each other and from the clocks.
   integrator_trunk vdd 205.0 {N2.s vdd}
   integrator_trunk vdd 88.0 [list [lindex $vdd_c13 1] vdd]
   foreach x {6.0 20.0 36.0 70.0 88.0 106.0 126.0} { integrator_tap_trunk P1 $x vdd }
