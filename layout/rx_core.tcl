@@ -249,7 +249,7 @@ proc comparator_mark {net x y} {
   lappend ::comparator_track([format %.2f $y],$net) $x
 }
 
-# gate bars of a MOS, the one facing y first; each gets a Metal1 tab outward for area
+# gate bars of a MOS, the one facing y first, each with a Metal1 tab outward for area
 proc comparator_bars {name y} {
   lassign [comparator_pin $name G] gx gy
   set yc [lindex [comparator_columns $name D] 0 1]
@@ -307,7 +307,7 @@ proc comparator_wire {name term net y} {
   }
 }
 
-# a dummy MOS: gate, source, drain and ring all on one net, the columns under one Metal2 slab down to its track
+# a dummy MOS with gate, source, drain and ring on one net, its columns under one Metal2 slab down to the track
 proc comparator_dummy {name net y} {
   set columns [lsort -real -index 0 [concat [comparator_columns $name D] [comparator_columns $name S]]]
   lassign [lindex $columns 0] x0 yc
@@ -315,7 +315,7 @@ proc comparator_dummy {name net y} {
   lassign [lindex [comparator_bars $name $y] 0] gx bar s
   draw_via $gx [expr {$bar + $s * 0.15}] 1 2
   comparator_box metal2 [expr {$x0 - 0.1}] $yc [expr {$x1 + 0.1}] $y
-  foreach {x} [list $x0 $x1] {
+  foreach x [list $x0 $x1] {
     comparator_via2 $x $y
     comparator_mark $net $x $y
   }
@@ -479,7 +479,7 @@ proc comparator {} {
   comparator_wire R3 R1 pre_n 71.73
   comparator_wire R4 R1 pre_p 71.13
 
-  # resistor ends and rings to vss; a dummy strip has both ends on vss, which sign-off drops
+  # resistor ends and rings to vss, dummy strips with both ends on vss
   foreach name {RD1 R1 R2 RD2 RD3 R3 R4 RD4} {
     comparator_wire $name R2 vss 1
     comparator_wire $name B vss 1
@@ -536,6 +536,7 @@ proc comparator {} {
   }
 
   # latch nmos and resets mirrored the same way, with the inverter's nmos at the left
+  # the resets' ring sits 0.3 um farther out, to leave room for the Metal1 that comparator_wire adds
   set reset {w 0.3 l 0.13 nf 1 diff_tap_space 0.51}
   comparator_device MCN $nmos 108.0 57.16 {w 1 l 0.13 nf 1}
   comparator_device MRX1 $nmos 110.45 57.86 $reset
