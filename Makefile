@@ -36,14 +36,19 @@ build/netlist/rx_core.spice: circuits/rx_core.spice $(CORE_LEAVES:%=build/netlis
 	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$leaf.spice; \
 	  done; cat circuits/rx_core.spice; } > $@
 
-# the core's layout, drawn in Magic from the kit's device generators; LAYOUT_CELLS=squarer draws one leaf alone
+# the core's layout, drawn in Magic from the kit's device generators, the leaves first, then rx_core in a Magic of
+# its own; LAYOUT_CELLS=squarer draws one leaf alone
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS ?= squarer integrator comparator rx_core
 
+# a .mag left from an earlier run would be read back in place of the cell being drawn
 layout: layout/rx_core.tcl
 	@mkdir -p build/layout
-	LAYOUT_OUT=build/layout LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_core.tcl \
-	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	rm -f build/layout/*.mag build/layout/magic.log
+	for cells in "$(filter-out rx_core,$(LAYOUT_CELLS))" "$(filter rx_core,$(LAYOUT_CELLS))"; do \
+	  test -z "$$cells" || LAYOUT_OUT=build/layout LAYOUT_CELLS="$$cells" magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/rx_core.tcl < /dev/null >> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }; \
+	done
 
 # the layout picture in doc/, committed with its generator; Magic plots with its display styles, which it loads
 # only with a display, so this runs under xvfb-run (Debian's xvfb)

@@ -80,21 +80,24 @@ proc bbox_of {name} {
   return $b
 }
 
-# the labels of a device cell, in the device's own coordinates, read once per generated cell
+# the labels of a device cell, in the device's own coordinates, read once per generated cell with the cell's
+# own bounding box (::cellbox)
 proc labels_of {def} {
   if {[info exists ::labels($def)]} { return $::labels($def) }
   set here [cellname list self]
   load $def
   select top cell
-  box values {*}[select bbox]
+  set ::cellbox($def) [select bbox]
+  box values {*}$::cellbox($def)
   expand
   select area
   set found {}
   foreach lab [lsort -unique [lmap x [lindex [what -list] 1] {lindex $x 0}]] {
     findlabel $lab
-    lassign [box values] x y
-    lappend found $lab [list $x $y]
+    lassign [box values] x0 y0 x1 y1
+    lappend found $lab [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
   }
+  select clear
   load $here
   set ::labels($def) $found
   return $found
@@ -103,13 +106,10 @@ proc labels_of {def} {
 # where label lab of instance name sits in the cell being drawn (instances are unrotated, maybe mirrored)
 proc pin_at {name lab} {
   set def [instance list celldef $name]
-  set here [cellname list self]
-  load $def
-  select top cell
-  lassign [select bbox] cx0 cy0 cx1 cy1
-  load $here
+  if {$def eq ""} { error "no instance $name in $::cell" }
   set labs [labels_of $def]
   if {![dict exists $labs $lab]} { error "no label $lab in $name ($def): [dict keys $labs]" }
+  lassign $::cellbox($def) cx0 cy0
   lassign [dict get $labs $lab] lx ly
   lassign [bbox_of $name] px0 py0 px1 py1
   set o $::orient($::cell,$name)
@@ -1525,25 +1525,35 @@ proc leaf {name x} {
 }
 
 # a two-layer connection between two Metal2 stubs: Metal2 along each stub's row, Metal3 up or down at x
-proc jog {from to x} {
+proc jog {from to x {width 0.3}} {
   lassign $from x0 y0
   lassign $to x1 y1
-  draw_path metal2 0.5 $x0 $y0 $x $y0
-  draw_via $x $y0 2 3
-  draw_path metal3 0.5 $x $y0 $x $y1
-  draw_via $x $y1 2 3
-  draw_path metal2 0.5 $x $y1 $x1 $y1
+  draw_path metal2 $width $x0 $y0 $x $y0
+  draw_via $x $y0 2 3 0.4
+  draw_path metal3 $width $x $y0 $x $y1
+  draw_via $x $y1 2 3 0.4
+  draw_path metal2 $width $x $y1 $x1 $y1
 }
 
-# a stub taken on Metal4 straight out through the edge at y, with the port there
-proc out_vertical {name at y} {
+# a stub taken straight out through the edge at y on Metal4, starting from Metal2 at turn, clear of the leaf's
+# own rails, with the port there
+proc out_vertical {name at turn y} {
   lassign $at x y0
-  draw_via $x $y0 2 4
-  draw_path metal4 0.5 $x $y0 $x $y
+  if {$turn != $y0} { draw_path metal2 0.3 $x $y0 $x $turn }
+  draw_via $x $turn 2 4 0.4
+  draw_path metal4 0.5 $x $turn $x $y
   draw_port $name metal4 $x $y
 }
 
+# Magic writes a generated resistor's pSD as a ring without the body once the leaf above it has been loaded
+# again, which EXTB.c and the resistor's doping both refuse, so rx_core is drawn in a Magic of its own from the
+# leaves' GDS, read with 'gds readonly true' and written back unchanged
 proc rx_core {} {
+  gds readonly true
+  foreach name {squarer integrator comparator} {
+    gds read $name.gds
+  }
+  gds readonly false
   begin rx_core
   set gap 12
 
@@ -1570,7 +1580,7 @@ proc rx_core {} {
   # squarer inputs out through the left edge
   foreach name {ap an bp bn} {
     lassign [pin_at xsquarer $name] x y
-    draw_path metal2 0.5 $x $y -3 $y
+    draw_path metal2 0.3 $x $y -3 $y
     draw_port $name metal2 -3 $y
   }
 
@@ -1583,30 +1593,30 @@ proc rx_core {} {
   lassign [pin_at xintegrator vint] x y
   draw_port vint metal2 [expr {$integrator_right + 2}] $y
   lassign [pin_at xintegrator vrst] x y
-  draw_path metal2 0.5 $x $y [expr {$integrator_right + 2}] $y
-  out_vertical vrst [list [expr {$integrator_right + 2}] $y] $bottom
+  draw_path metal2 0.3 $x $y [expr {$integrator_right + 2}] $y
+  out_vertical vrst [list [expr {$integrator_right + 2}] $y] $y $bottom
   lassign [pin_at xcomparator vinn] x y
-  draw_path metal2 0.5 $x $y [expr {$integrator_right + 8}] $y
-  out_vertical vth [list [expr {$integrator_right + 8}] $y] $bottom
+  draw_path metal2 0.3 $x $y [expr {$integrator_right + 8}] $y
+  out_vertical vth [list [expr {$integrator_right + 8}] $y] $y $bottom
 
   # switch phases and strobe down through the vss rail on Metal2
   foreach {cell pin name} {integrator az az integrator az_b az_b integrator rst rst integrator rst_b rst_b
                           integrator gate gate integrator gate_b gate_b comparator clk strobe} {
     lassign [pin_at x$cell $pin] x y
-    draw_path metal2 0.5 $x $y $x $bottom
+    draw_path metal2 0.3 $x $y $x $bottom
     draw_port $name metal2 $x $bottom
   }
 
   # decisions out through the right edge
   foreach name {dout dout_b} {
     lassign [pin_at xcomparator $name] x y
-    draw_path metal2 0.5 $x $y [expr {$comparator_right + 3}] $y
+    draw_path metal2 0.3 $x $y [expr {$comparator_right + 3}] $y
     draw_port $name metal2 [expr {$comparator_right + 3}] $y
   }
 
   # bias currents up over the vdd rails on Metal4
   foreach {cell name} {squarer ib_sq integrator ib_int comparator ib_cmp} {
-    out_vertical $name [pin_at x$cell $name] $top
+    out_vertical $name [pin_at x$cell $name] [expr {[lindex [bbox_of x$cell] 3] + 1.5}] $top
   }
   finish
 }
