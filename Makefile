@@ -7,12 +7,12 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rx_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim layout picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
+.PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
 
-build: netlist cosim layout
+build: netlist cosim layout extract
 
 netlist: $(NETLISTS)
 
@@ -49,6 +49,13 @@ layout: layout/rx_core.tcl
 	  test -z "$$cells" || LAYOUT_OUT=build/layout LAYOUT_CELLS="$$cells" magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/rx_core.tcl < /dev/null >> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }; \
 	done
+
+# the core's netlist for simulation: Magic's extraction through signoff, with each device's fingers merged
+extract: build/extracted/rx_core_merged.spice
+
+build/extracted/rx_core_merged.spice: layout netlist scripts/merge_fingers.tcl
+	$(SIGNOFF) extract signoff/rx_core.toml rx_core
+	tclsh scripts/merge_fingers.tcl build/extracted/rx_core.spice $@
 
 # the layout picture in doc/, committed with its generator; Magic plots with its display styles, which it loads
 # only with a display, so this runs under xvfb-run (Debian's xvfb)
