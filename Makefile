@@ -54,7 +54,7 @@ layout: layout/rx_core.tcl
 extract: build/extracted/rx_core_merged.spice
 
 build/extracted/rx_core_merged.spice: layout netlist scripts/merge_fingers.tcl
-	$(SIGNOFF) extract signoff/rx_core.toml rx_core
+	$(SIGNOFF) extract layout/extract.toml rx_core
 	tclsh scripts/merge_fingers.tcl build/extracted/rx_core.spice $@
 
 # the layout picture in doc/, committed with its generator; Magic plots with its display styles, which it loads
