@@ -1,7 +1,7 @@
 # Parallel fingers of the extracted core as one device each: tclsh scripts/merge_fingers.tcl IN OUT
 # Magic extracts every finger of a generated MOS as its own transistor, which made the chain benches several
 # times slower. Fingers with the same gate, bulk, length and model whose source and drain are the same pair of
-# nets are summed into one device (w, ad, as, pd, ps added, ng counted); a dummy whose drain, gate and source are
+# nets are summed into one device (w, ad, as, pd, ps and ng added); a dummy whose drain, gate and source are
 # one net is dropped, as LVS drops it. Every other line, capacitors and resistors among them, is kept as it is.
 
 proc value {text} {
@@ -64,7 +64,11 @@ proc merge {lines} {
         set w [value [dict get $params w]]
         set area [expr {$swapped ? [list [dict get $params as] [dict get $params ad]] : [list [dict get $params ad] [dict get $params as]]}]
         set perimeter [expr {$swapped ? [list [dict get $params ps] [dict get $params pd]] : [list [dict get $params pd] [dict get $params ps]]}]
-        set sums [list $w [value [lindex $area 0]] [value [lindex $area 1]] [value [lindex $perimeter 0]] [value [lindex $perimeter 1]] 1]
+        if {[dict exists $params m] && [dict get $params m] != 1} {
+            error "a multiplier other than 1 in: $line"
+        }
+        set fingers [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+        set sums [list $w [value [lindex $area 0]] [value [lindex $area 1]] [value [lindex $perimeter 0]] [value [lindex $perimeter 1]] $fingers]
         if {[dict exists $devices $key]} {
             set sums [lmap a [dict get $devices $key sums] b $sums {expr {$a + $b}}]
             dict set devices $key sums $sums

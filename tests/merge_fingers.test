@@ -26,6 +26,10 @@ test merge-continued {a parameter on a continuation line is read} -body {
     lindex [merge {{.subckt a d g s b} {X0 d g s b sg13_lv_pmos ad=1p pd=1u as=1p ps=1u} {+ w=1u l=0.13u} {.ends a}}] 1
 } -result {X0 d g s b sg13_lv_pmos w=1u l=0.13u ng=1 ad=1p as=1p pd=1u ps=1u}
 
+test merge-again {a merged netlist merged again keeps its finger count} -body {
+    lindex [merge [merge [case fingers.spice]]] end-2
+} -result {X0 d1 g1 s vss sg13_lv_nmos w=6u l=0.3u ng=3 ad=2.04p as=1.14p pd=14.04u ps=7.14u pre_layout=0}
+
 test merge-garbled {a parameter that is not key=value fails} -body {
     merge {{.subckt a d g s b} {X0 d g s b sg13_lv_nmos w=1u l=0.13u ad=1p as=1p pd=1u ps=1u junk} {.ends a}}
 } -returnCodes error -match glob -result {unparsed parameter 'junk'*}
