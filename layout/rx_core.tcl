@@ -625,9 +625,11 @@ proc integrator_point {row channel index net x} {
 }
 
 # The generator's gate via strips sit 0.15 um from the drain strips (M2.b), so gates are contacted on Metal1 at
-# the top only (viagate 0, botc 0) and taken up to their tracks from there.
+# the top only (viagate 0, botc 0) and taken up to their tracks from there. The stripes of a unit's bare net get
+# no Metal2 and go down to their track on Metal1, and the other net keeps Metal2 on the lower third of its stripes
+# only, where its drops leave; we use this to keep o's neighbours off its Metal2.
 proc integrator_unit {row kind tap_net x drain_tracks gate_tracks spec} {
-  lassign $spec device w l nf source drain gate orient
+  lassign $spec device w l nf source drain gate orient bare
   lassign $::integrator_row($row) y0
   set tap [integrator_tap_y $row]
   set offset [expr {$kind eq "p" ? 0.46 : 0.15}]
@@ -636,7 +638,10 @@ proc integrator_unit {row kind tap_net x drain_tracks gate_tracks spec} {
   set width [expr {2 * $offset + $nf * $pitch}]
   set type [expr {$kind eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
   set name ${device}_[incr ::integrator_count]
-  device $name $type $x $y0 [list w $w l $l nf $nf conn_gates 1 viagate 0 botc 0] [expr {$orient eq "sideways" ? "sideways" : ""}]
+  set params [list w $w l $l nf $nf conn_gates 1 viagate 0 botc 0]
+  if {$bare eq $source} { lappend params viasrc 0 viadrn +30 }
+  if {$bare eq $drain} { lappend params viadrn 0 viasrc +30 }
+  device $name $type $x $y0 $params [expr {$orient eq "sideways" ? "sideways" : ""}]
   set flip [expr {$orient eq "sideways"}]
 
   # sources and drains
@@ -650,8 +655,13 @@ proc integrator_unit {row kind tap_net x drain_tracks gate_tracks spec} {
     }
     set index [dict get $drain_tracks $net]
     set track_y [integrator_track_y $row s $index]
-    draw_path metal2 0.2 $stripe_x [expr {$y0 + $active + 0.3}] $stripe_x $track_y
-    integrator_via $stripe_x $track_y 2 3
+    if {$net eq $bare} {
+      draw_path metal1 0.3 $stripe_x [expr {$y0 + $active + 0.3}] $stripe_x $track_y
+      integrator_via $stripe_x $track_y 1 3
+    } else {
+      draw_path metal2 0.2 $stripe_x [expr {$y0 + $active + 0.3}] $stripe_x $track_y
+      integrator_via $stripe_x $track_y 2 3
+    }
     integrator_point $row s $index $net $stripe_x
   }
 
@@ -835,8 +845,8 @@ proc integrator {} {
   set top [integrator_rows 62.5 {
     N2 n 2.68 4 6 0.5
     N1 n 2.55 3 10 0.5
-    P2 p 2.68 1 5 0.3
-    P1 p 2.68 3 6 0
+    P2 p 2.68 1 6 0.3
+    P1 p 2.68 4 6 0
   }]
   set height [expr {round(($top + 2.4) * 10) / 10.0}]
   set ::integrator_height $height
@@ -848,7 +858,7 @@ proc integrator {} {
   set units [list $dummy]
   foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
   lappend units $dummy
-  integrator_group P1 p 5.0 {dl 0 s1 1 s2 2 dr 3} {gl 0 gr 2} $units
+  integrator_group P1 p 5.0 {dl 0 s1 1 s2 2 dr 3} {gl 2 gr 0} $units
 
   set left {M10 2 0.5 4 vdd s1 ib_int}
   set right {M11 2 0.5 4 vdd s2 ib_int}
@@ -858,33 +868,34 @@ proc integrator {} {
   lappend units $right $left $left $right $right $left $dummy
   integrator_group P1 p 53.0 {vb 0 s1 1 s2 2 vn 3 vcp 4 ib_int 4 vcn 5} {ib_int 0 vcp 1} $units
 
-  # output mirror and its cascodes
+  # Output mirror and its cascodes. Here and under the NMOS cascodes o takes the track next to the devices, with
+  # the two beyond it left empty, and its stripes are the inner ones of each unit.
   set left {M6 2 0.2 4 vdd pl pm}
   set right {M7 2 0.2 4 vdd pc pm}
   set dummy {dummy 2 0.2 4 vdd vdd vdd}
   set units [list $dummy]
   foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
   lappend units $dummy
-  integrator_group P2 p 38.0 {pl 0 pc 1} {pm 0} $units
-  set left {M38 2 0.2 4 pl pm vcp}
-  set right {M25 2 0.2 4 pc o vcp}
+  integrator_group P2 p 38.0 {pl 3 pc 4} {pm 0} $units
+  set left {M38 2 0.2 4 pl pm vcp {} pm}
+  set right {M25 2 0.2 4 o pc vcp {} pc}
   set units [list $dummy]
   foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
   lappend units $dummy
-  integrator_group P2 p 114.0 {pl 0 pc 1 pm 2 o 4} {vcp 0} $units
+  integrator_group P2 p 114.0 {o 0 pl 3 pc 4 pm 5} {vcp 0} $units
 
   # NMOS bias, cascodes and mirrors
-  integrator_group N1 n 16.0 {vb 0 vr 1 vn 2 vcp 4 vcn 5} {vcn 0 vb 1 vn 2} {
+  integrator_group N1 n 16.0 {vr 1 vn 2 vb 3 vcp 4 vcn 5} {vcn 0 vb 1 vn 2} {
     {M16 2 1 1 vr vb vb} {M17 2 1 1 vss vn vn} {M22 2 1 1 vss vcp vn} {M21 2 5 1 vss vcn vcn}
   }
   set dummy {dummy 2 0.3 4 vss vss vss}
   set units [list $dummy]
   foreach i {1 2 3} {
-    lappend units {M35 2 0.3 4 nl dl vcn} {M36 2 0.3 4 nr dr vcn} {M37 2 0.3 4 nm pm vcn} {M24 2 0.3 4 nc o vcn}
-    lappend units {M24 2 0.3 4 nc o vcn} {M37 2 0.3 4 nm pm vcn} {M36 2 0.3 4 nr dr vcn} {M35 2 0.3 4 nl dl vcn}
+    lappend units {M35 2 0.3 4 nl dl vcn} {M36 2 0.3 4 nr dr vcn} {M37 2 0.3 4 nm pm vcn {} pm} {M24 2 0.3 4 o nc vcn {} nc}
+    lappend units {M24 2 0.3 4 o nc vcn {} nc} {M37 2 0.3 4 nm pm vcn {} pm} {M36 2 0.3 4 nr dr vcn} {M35 2 0.3 4 nl dl vcn}
   }
   lappend units $dummy
-  integrator_group N1 n 33.0 {dl 0 pm 1 dr 2 nl 4 nr 5 nm 6 nc 7 o 9} {vcn 0} $units
+  integrator_group N1 n 33.0 {o 0 pm 3 nl 4 nr 5 nm 6 nc 7 dl 8 dr 9} {vcn 0} $units
 
   # M8 takes 2.045 um fingers, the grid's nearest to 32.75u over 16.
   set dummy {dummy 2 0.8 4 vss vss vss}
@@ -897,20 +908,21 @@ proc integrator {} {
   integrator_group N1 n 121.5 {nl 4 nr 5 nm 6 nc 7} {dl 1 dr 2} $units
 
   # auto-zero switches, vrst follower, then the steering, dump and reset switches
-  integrator_group N2 n 5.0 {gr 0 vaz 1 gl 2 o 4} {az 0 az_b 1} {
-    {M26 1 0.13 1 gr vaz az} {M28 0.5 0.13 1 gr gr az_b} {M29 0.5 0.13 1 gl gl az_b sideways} {M27 1 0.13 1 gl o az sideways}
+  integrator_group N2 n 5.0 {gl 0 vaz 1 gr 2 o 4} {az 0 az_b 1} {
+    {M26 1 0.13 1 gr vaz az {} vaz} {M28 0.5 0.13 1 gr gr az_b} {M29 0.5 0.13 1 gl gl az_b sideways}
+    {M27 1 0.13 1 gl o az sideways o}
   }
   set units {}
   foreach i {1 2 3 4 5 6} { lappend units {M18 2 1 8 vrst vdd vb} }
   foreach i {1 2 3 4 5 6} { lappend units {M19 2 1 8 vss vrst vn} }
   integrator_group N2 n 72.0 {vdd 0 vrst 3} {vb 0 vn 1} $units
   integrator_group N2 n 248.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
-    {M44 2 0.13 1 o cz rst} {M40 2 0.13 2 dx dump rst_b} {M42 2 0.13 2 vrst dump rst} {M30 2 0.13 2 dx o gate_b}
-    {M31 2 0.13 2 vint o gate sideways} {M46 0.8 0.13 1 vint vint gate_b} {M33 1 0.13 1 vrst vint rst}
+    {M44 2 0.13 1 o cz rst {} o} {M40 2 0.13 2 dx dump rst_b} {M42 2 0.13 2 vrst dump rst} {M30 2 0.13 2 o dx gate_b {} dx}
+    {M31 2 0.13 2 vint o gate sideways o} {M46 0.8 0.13 1 vint vint gate_b} {M33 1 0.13 1 vrst vint rst}
   }
   integrator_group N2 p 262.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
-    {M34 1 0.13 1 vrst vint rst_b} {M32 2 0.13 2 vint o gate_b sideways} {M39 2 0.13 2 dx o gate}
-    {M41 2 0.13 2 dx dump rst} {M43 2 0.13 2 vrst dump rst_b} {M45 2 0.13 1 o cz rst_b}
+    {M34 1 0.13 1 vrst vint rst_b} {M32 2 0.13 2 vint o gate_b sideways o} {M39 2 0.13 2 o dx gate {} dx}
+    {M41 2 0.13 2 dx dump rst} {M43 2 0.13 2 vrst dump rst_b} {M45 2 0.13 1 o cz rst_b {} o}
   }
 
   # Degeneration beside the NMOS bias. The row's tap strip stops short of R2's own ring, because overlapping
@@ -948,9 +960,11 @@ proc integrator {} {
     integrator_box metal2 0 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
     draw_port $name metal2 0.15 $y input
   }
+  # gr leaves C4 at its top edge and gl leaves C3 some 13 um up, which makes up for gl's longer gate risers on
+  # the input pair and keeps the two within 1 fF
   integrator_cap_bottom $c3 right 45.0
-  integrator_box metal5 29.7 15.5 33.2 16.5
-  integrator_via 32.7 16.0 4 5
+  integrator_box metal5 29.7 29.5 33.8 30.5
+  integrator_via 33.3 30.0 4 5
   set vb_c10 [integrator_cap_top $c10 up 58.44]
   set vb_c12 [integrator_cap_top $c12 right]
   set vaz_c13 [integrator_cap_top $c13 up]
@@ -1011,11 +1025,11 @@ proc integrator {} {
   integrator_trunk dl 119.9 {N1.s N1.g}
   integrator_trunk dr 120.7 {N1.s N1.g}
   integrator_trunk gl 30.9 {45.0 P1.g N2.s}
-  integrator_trunk gr 32.7 {16.0 P1.g N2.s}
+  integrator_trunk gr 33.3 {30.0 P1.g N2.s}
   integrator_trunk pm 111.6 {P2.g P2.s N1.s}
-  integrator_trunk o 36.5 {N2.s.4 N1.s}
+  integrator_trunk o 12.0 {N2.s.4 N1.s}
   integrator_trunk o 115.5 {P2.s N1.s}
-  integrator_trunk o 217.3 {N1.s N2.s.0}
+  integrator_trunk o 217.3 {P2.s N2.s.0}
 
   # stored levels and switched nodes
   integrator_trunk vaz 5.9 {N2.s C.s.1}
@@ -1028,12 +1042,12 @@ proc integrator {} {
   integrator_trunk vint [lindex $vint_c6 0] [list [lindex $vint_c6 1] N2.s]
 
   # supplies
-  # The vss trunks at 31.8, 33.6 and 216.0 also keep gl, gr and cz apart from each other and from the clocks.
+  # The vss trunk at 216.0 also keeps cz apart from the clocks.
   integrator_trunk vdd 205.0 {N2.s vdd}
   integrator_trunk vdd 88.0 [list [lindex $vdd_c13 1] vdd]
   foreach x {6.0 20.0 36.0 70.0 88.0 106.0 126.0} { integrator_tap_trunk P1 $x vdd }
   foreach x {45.0 80.0 100.0 140.0 160.0 184.0} { integrator_tap_trunk P2 $x vdd }
-  foreach x {31.8 33.6 50.0 84.4 140.0 160.0 200.0 216.0} { integrator_tap_trunk N1 $x vss }
+  foreach x {50.0 84.4 140.0 160.0 200.0 216.0} { integrator_tap_trunk N1 $x vss }
   foreach x {76.0 150.5 195.0 253.0} { integrator_tap_trunk N2 $x vss }
   integrator_tap_trunk N2 266.0 vdd
   set y [integrator_tap_y N2]
@@ -1047,7 +1061,8 @@ proc integrator {} {
   integrator_via 76.0 $y 2 3
   integrator_point P1 g 0 ib_int 76.0
   draw_port ib_int metal2 76.0 [expr {$height - 2.2}] input
-  foreach net {az az_b gate gate_b rst rst_b} x {34.5 35.4 218.3 219.1 219.9 220.7} {
+  # az and az_b rise at the left edge, clear of gl and gr
+  foreach net {az az_b gate gate_b rst rst_b} x {0.5 1.9 218.3 219.1 219.9 220.7} {
     integrator_box metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 2.6
     integrator_via $x 2.6 2 4
     integrator_trunk $net $x {2.6 N2.g}
