@@ -916,13 +916,15 @@ proc integrator {} {
   foreach i {1 2 3 4 5 6} { lappend units {M18 2 1 8 vrst vdd vb} }
   foreach i {1 2 3 4 5 6} { lappend units {M19 2 1 8 vss vrst vn} }
   integrator_group N2 n 72.0 {vdd 0 vrst 3} {vb 0 vn 1} $units
+  # The PMOS group starts with its switches on o and both groups keep their switches on dx together, so that o's
+  # track ends early and dx's runs beside it for as short a way as we can.
   integrator_group N2 n 248.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
-    {M44 2 0.13 1 o cz rst {} o} {M40 2 0.13 2 dx dump rst_b} {M42 2 0.13 2 vrst dump rst} {M30 2 0.13 2 o dx gate_b {} dx}
+    {M44 2 0.13 1 o cz rst {} o} {M42 2 0.13 2 vrst dump rst} {M40 2 0.13 2 dx dump rst_b} {M30 2 0.13 2 o dx gate_b {} dx}
     {M31 2 0.13 2 vint o gate sideways o} {M46 0.8 0.13 1 vint vint gate_b} {M33 1 0.13 1 vrst vint rst}
   }
   integrator_group N2 p 262.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
-    {M34 1 0.13 1 vrst vint rst_b} {M32 2 0.13 2 vint o gate_b sideways o} {M39 2 0.13 2 o dx gate {} dx}
-    {M41 2 0.13 2 dx dump rst} {M43 2 0.13 2 vrst dump rst_b} {M45 2 0.13 1 o cz rst_b {} o}
+    {M45 2 0.13 1 o cz rst_b {} o} {M39 2 0.13 2 o dx gate {} dx} {M32 2 0.13 2 vint o gate_b sideways o}
+    {M41 2 0.13 2 dx dump rst} {M34 1 0.13 1 vrst vint rst_b} {M43 2 0.13 2 vrst dump rst_b}
   }
 
   # Degeneration beside the NMOS bias. The row's tap strip stops short of R2's own ring, because overlapping
