@@ -29,7 +29,7 @@ T {M10 and M11 48/0.5, split tail, 120 uA each, wide for headroom at 1.08 V} 250
 T {115 uA} 2630 -470 0 0 0.2 0.2 {}
 T {115 uA} 2920 -470 0 0 0.2 0.2 {}
 T {M1 and M2 40/0.13, input pair, moderate inversion for speed} 2500 -740 0 0 0.2 0.2 {}
-T {R2 rhigh 8/2.4, degeneration, linear to +/-90 mV, its -2300 ppm/K raises Gm when hot, large for matching} 2500 -710 0 0 0.2 0.2 {}
+T {R2 rhigh 8/1.2, degeneration, halved after extraction to make up for the wiring on o and vint, its -2300 ppm/K raises Gm when hot, wide for matching} 2500 -710 0 0 0.2 0.2 {}
 T {M35, M36, M37, M24 48/0.3 and M3, M4, M5 32/0.8, wide-swing cascode mirrors, long for matching and low noise} 2300 200 0 0 0.2 0.2 {}
 T {M6, M7, M38, M25 80/0.2, wide PMOS mirror for swing at 1.08 V} 3100 -770 0 0 0.2 0.2 {}
 T {M8 32.75/0.8, 2% wider than M5, trims the offset from the unequal cascode drains} 3100 200 0 0 0.2 0.2 {}
@@ -335,7 +335,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -320 0 0 {name=M1 l=0.13u w=40u ng=20 m=1 mo
 C {devices/lab_pin.sym} 2620 -320 0 1 {name=l39 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -320 0 1 {name=M2 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 -320 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 2800 -420 3 0 {name=R2 w=8u l=2.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2800 -420 3 0 {name=R2 w=8u l=1.2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=M35 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -100 0 1 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -100 0 1 {name=M36 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
