@@ -843,7 +843,7 @@ proc integrator {} {
   # device rows
   set ::integrator_row(C) [list 60.5 0 n 0]
   set top [integrator_rows 62.5 {
-    N2 n 2.68 4 6 0.5
+    N2 n 2.68 5 7 0.5
     N1 n 2.55 3 10 0.5
     P2 p 2.68 1 6 0.3
     P1 p 2.68 4 6 0
@@ -916,13 +916,14 @@ proc integrator {} {
   foreach i {1 2 3 4 5 6} { lappend units {M18 2 1 8 vrst vdd vb} }
   foreach i {1 2 3 4 5 6} { lappend units {M19 2 1 8 vss vrst vn} }
   integrator_group N2 n 72.0 {vdd 0 vrst 3} {vb 0 vn 1} $units
-  # The PMOS group starts with its switches on o and both groups keep their switches on dx together, so that o's
-  # track ends early and dx's runs beside it for as short a way as we can.
-  integrator_group N2 n 248.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
+  # The PMOS group starts with its switches on o, so that o's track ends early, and the track between o and dx
+  # stays empty. The first gate track is a vss shield, because the track next to the devices takes some 0.3 fF
+  # more from o than the one beyond it and both phases must couple to o alike.
+  integrator_group N2 n 248.0 {o 0 dx 2 vrst 3 dump 4 cz 5 vint 6} {gate 1 gate_b 2 rst 3 rst_b 4} {
     {M44 2 0.13 1 o cz rst {} o} {M42 2 0.13 2 vrst dump rst} {M40 2 0.13 2 dx dump rst_b} {M30 2 0.13 2 o dx gate_b {} dx}
     {M31 2 0.13 2 vint o gate sideways o} {M46 0.8 0.13 1 vint vint gate_b} {M33 1 0.13 1 vrst vint rst}
   }
-  integrator_group N2 p 262.0 {o 0 dx 1 dump 2 vrst 3 cz 4 vint 5} {gate 0 gate_b 1 rst 2 rst_b 3} {
+  integrator_group N2 p 262.0 {o 0 dx 2 vrst 3 dump 4 cz 5 vint 6} {gate 1 gate_b 2 rst 3 rst_b 4} {
     {M45 2 0.13 1 o cz rst_b {} o} {M39 2 0.13 2 o dx gate {} dx} {M32 2 0.13 2 vint o gate_b sideways o}
     {M41 2 0.13 2 dx dump rst} {M34 1 0.13 1 vrst vint rst_b} {M43 2 0.13 2 vrst dump rst_b}
   }
@@ -930,10 +931,10 @@ proc integrator {} {
   # Degeneration beside the NMOS bias. The row's tap strip stops short of R2's own ring, because overlapping
   # contact rows merge into bars that fail CntB.
   set tap [integrator_tap_y N1]
-  device R2 rhigh 4.0 [expr {$tap - 0.46}] {w 8 l 2.4 bar 0}
+  device R2 rhigh 4.0 [expr {$tap - 0.46}] {w 8 l 1.2 bar 0}
   integrator_tap n 14.3 [expr {$tap - 0.18}] 217.26 [expr {$tap + 0.18}]
   integrator_box metal1 13.5 [expr {$tap - 0.15}] 14.5 [expr {$tap + 0.15}]
-  set s1 [list 9.02 [expr {$tap - 0.46 + 4.13}]]
+  set s1 [list 9.02 [expr {$tap - 0.46 + 2.93}]]
   set s2 [list 9.02 [expr {$tap - 0.46 + 1.17}]]
   integrator_via {*}$s1 2 4
   draw_path metal2 0.3 {*}$s2 11.0 [lindex $s2 1]
@@ -1031,7 +1032,13 @@ proc integrator {} {
   integrator_trunk pm 111.6 {P2.g P2.s N1.s}
   integrator_trunk o 12.0 {N2.s.4 N1.s}
   integrator_trunk o 115.5 {P2.s N1.s}
-  integrator_trunk o 217.3 {P2.s N2.s.0}
+  # o crosses from the mirror to the switches on Metal5, well clear of the substrate
+  set y [integrator_track_y P2 s 0]
+  integrator_trunk o 187.0 {P2.s}
+  integrator_via 187.0 $y 4 5
+  draw_path metal5 0.3 187.0 $y 247.0 $y
+  integrator_via 247.0 $y 4 5
+  integrator_trunk o 247.0 [list $y N2.s.0]
 
   # stored levels and switched nodes
   integrator_trunk vaz 5.9 {N2.s C.s.1}
@@ -1044,7 +1051,7 @@ proc integrator {} {
   integrator_trunk vint [lindex $vint_c6 0] [list [lindex $vint_c6 1] N2.s]
 
   # supplies
-  # The vss trunk at 216.0 also keeps cz apart from the clocks.
+  # The vss trunk at 216.0 also keeps cz apart from the clocks and ends the switches' shield track.
   integrator_trunk vdd 205.0 {N2.s vdd}
   integrator_trunk vdd 88.0 [list [lindex $vdd_c13 1] vdd]
   foreach x {6.0 20.0 36.0 70.0 88.0 106.0 126.0} { integrator_tap_trunk P1 $x vdd }
@@ -1052,6 +1059,9 @@ proc integrator {} {
   foreach x {50.0 84.4 140.0 160.0 200.0 216.0} { integrator_tap_trunk N1 $x vss }
   foreach x {76.0 150.5 195.0 253.0} { integrator_tap_trunk N2 $x vss }
   integrator_tap_trunk N2 266.0 vdd
+  set y [integrator_track_y N2 g 0]
+  integrator_via 216.0 $y 3 4
+  foreach x {216.0 272.6} { integrator_point N2 g 0 vss $x }
   set y [integrator_tap_y N2]
   integrator_via 7.5 $y 1 4 {1}
   integrator_via 7.5 $tap 1 4 {1}
@@ -1064,13 +1074,15 @@ proc integrator {} {
   integrator_point P1 g 0 ib_int 76.0
   draw_port ib_int metal2 76.0 [expr {$height - 2.2}] input
   # az and az_b rise at the left edge, clear of gl and gr
-  foreach net {az az_b gate gate_b rst rst_b} x {0.5 1.9 218.3 219.1 219.9 220.7} {
+  foreach net {az az_b gate gate_b rst rst_b} x {0.5 1.9 217.3 218.1 218.9 219.7} {
     integrator_box metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 2.6
     integrator_via $x 2.6 2 4
     integrator_trunk $net $x {2.6 N2.g}
     draw_port $net metal2 $x 2.3 input
   }
-  foreach net {vint vrst} index {5 3} {
+  # A vss trunk between the clocks and C5 keeps the dump plate's edge off the nearest of them.
+  integrator_trunk vss 220.7 {vss 50.0}
+  foreach net {vint vrst} index {6 3} {
     set y [integrator_track_y N2 s $index]
     set x [expr {$width - 0.6}]
     integrator_point N2 s $index $net $x
