@@ -66,9 +66,15 @@ weakest echoes. The pending list, `signoff/pending`, names what is not met or no
 Two commands build and check everything:
 
 ```
-make          # netlists the schematics, builds the sequencer for d_cosim, runs the detect bench at tt
+make          # netlists, sequencer for d_cosim, the core's layout and its extraction, then the detect bench at tt
 make check    # the project's own tests, then signoff run on each configuration in signoff/, then signoff/pending
 ```
+
+`make layout` draws the squarer, the integrator and the comparator in Magic and places them as rx_core
+(build/layout/rx_core.gds); `make layout LAYOUT_CELLS=squarer` draws one leaf alone. `make extract` takes Magic's
+extraction of rx_core (capacitance only) and merges each device's fingers into build/extracted/rx_core_merged.spice,
+the netlist that every bench simulates. signoff/rx_core.toml checks the drawn core on its own: DRC in the kit's
+KLayout deck, LVS, and its square law from the bench `core`.
 
 `make check` is the test command, and it is what CI (`.ci/run`) runs. While designing, one bench runs at one corner
 with `signoff sim signoff/radar_rx.toml BENCH --corner tt` (add `--samples 0` to skip mismatch samples).
@@ -86,8 +92,9 @@ Five runs stay outside CI, and their results are recorded in doc/design_notes.rs
 `make skew-sweep`, `make headroom` and `make supply-probe` use benches/outside_ci.toml, which CI does not read.
 
 The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim, Verilator,
-Icarus Verilog, xschem, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh with tcllib, make and g++, and
-the IHP SG13G2 kit under `PDK_ROOT`. `signoff run`
+Icarus Verilog, xschem, Magic, KLayout, Netgen, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, tclsh with
+tcllib, make and g++, and the IHP SG13G2 kit under `PDK_ROOT`. `make picture`, which redraws doc/rx_core_layout.png,
+also needs xvfb-run. `signoff run`
 ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list in `signoff/pending`, which CI prints.
 
@@ -114,11 +121,12 @@ Larger codes are clamped and flagged on `clamped`. The first frame starts one cy
 | integrator | xschem | inp inn az az_b rst rst_b gate gate_b vint vrst ib_int vdd vss |
 | comparator | xschem | vinp vinn clk dout dout_b ib_cmp vdd vss |
 | bias | xschem | ib_lna ib_sq ib_int ib_cmp vdd vss |
-| rx_core | SPICE | ap an bp bn az az_b rst rst_b gate gate_b strobe vth vint vrst dout dout_b ib_sq ib_int ib_cmp vdd vss |
+| rx_core | SPICE, drawn in Magic (layout/rx_core.tcl) | ap an bp bn az az_b rst rst_b gate gate_b strobe vth vint vrst dout dout_b ib_sq ib_int ib_cmp vdd vss |
 | rx_channel | SPICE, the top level | rf_in vth vrst clk clk_buf az rst gate strobe dout vdd vss |
 | rx_sequencer | SystemVerilog | clk rst_n en delay[3:0] width[2:0] cmp tx az int_rst gate strobe hit hit_valid clamped |
 
-`circuits/` holds the schematics and the SPICE levels, `rtl/` the sequencer and its d_cosim wrapper, `benches/` the
+`circuits/` holds the schematics and the SPICE levels, `layout/` the core's layout script and its picture script,
+`rtl/` the sequencer and its d_cosim wrapper, `benches/` the
 ngspice decks and the sequencer's benches, `flow/` the sequencer's configuration for the stock OpenROAD flow,
 `scripts/` the measurements (Tcl), `tests/` their tests and the planted faults, `signoff/` the configuration, the
 locked limits and the pending list, and `doc/` the design review and the design notes.
