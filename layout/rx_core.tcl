@@ -295,9 +295,6 @@ proc squarer {} {
   foreach t [list $t_gan $t_gap $t_gbp $t_gbn] {
     draw_path metal3 0.3 [expr {$xc - 9.5}] $t [expr {$xc + 9.5}] $t
   }
-  foreach t [list $t_xn1 $t_xp1 $t_xn3 $t_xp3] {
-    draw_path metal3 0.3 [expr {$xc - 10.9}] $t [expr {$xc + 10.9}] $t
-  }
   foreach t [list $t_outn $t_outp] {
     draw_path metal3 0.3 [expr {$xc - 9.0}] $t [expr {$width - 0.15}] $t
   }
@@ -339,10 +336,14 @@ proc squarer {} {
           draw_path metal1 0.3 $x [expr {$y + 0.4}] $x $ring_b
         } elseif {$row eq "pair" || ($row eq "q1" && $is_drain) || ($row eq "q2" && !$is_drain)} {
           set top [expr {$row eq "q2" ? $y + 2.1 : $y + 2.0}]
-          squarer_drop $x $top [dict get $up_tracks $row $net]
+          set track [dict get $up_tracks $row $net]
+          squarer_drop $x $top $track
+          lappend reach($track) $x
         } else {
           set bottom [expr {$row eq "q2" ? $y + 0.6 : $y + 0.4}]
-          squarer_drop $x $bottom [dict get $down_tracks $row $net]
+          set track [dict get $down_tracks $row $net]
+          squarer_drop $x $bottom $track
+          lappend reach($track) $x
         }
         incr k
       }
@@ -350,10 +351,18 @@ proc squarer {} {
   }
 
   # tail nodes joined across the rows
-  squarer_via [expr {$xc - 10.7}] $t_xp1 2 3
-  squarer_drop [expr {$xc - 10.7}] $t_xp1 $t_xp3
-  squarer_via [expr {$xc + 10.7}] $t_xn1 2 3
-  squarer_drop [expr {$xc + 10.7}] $t_xn1 $t_xn3
+  # The xp link sits at the right end and the xn link at the left, the ends where the upper row's own sources
+  # for each net lie, so that every tail track stops at its last drop.
+  foreach {x lower upper} [list [expr {$xc + 10.7}] $t_xp1 $t_xp3 [expr {$xc - 10.7}] $t_xn1 $t_xn3] {
+    squarer_via $x $lower 2 3
+    squarer_drop $x $lower $upper
+    lappend reach($lower) $x
+    lappend reach($upper) $x
+  }
+  foreach t [list $t_xn1 $t_xp1 $t_xn3 $t_xp3] {
+    set xs [lsort -real $reach($t)]
+    draw_path metal3 0.3 [expr {[lindex $xs 0] - 0.2}] $t [expr {[lindex $xs end] + 0.2}] $t
+  }
 
   # loads, R5 on A and R6 on B in ABBAABBA, each a chain of four 20 um bars
   set y_load [expr {$y_pair + 0.3}]
@@ -418,7 +427,12 @@ proc squarer {} {
     set x_tab [expr {$xc + 3.0 * $side}]
 
     # bottom plate tabs
-    foreach y [list $c_low $c_up] x_gate [list $x_gate_low $x_gate_up] {
+    # Each gate leaves its plate at the corner nearest the core, and the lower resistors join theirs at the far
+    # corner, so that no gate riser runs beside a plate.
+    set tab_low_far [expr {$y_low + 0.5}]
+    set tab_low [expr {$y_low + 18.7}]
+    set tab_up [expr {$y_up + 18.7}]
+    foreach y [list $tab_low_far $tab_low $tab_up] x_gate [list $x_gate_low $x_gate_low $x_gate_up] {
       squarer_rect metal5 [expr {$xc + 3.25 * $side - 0.55}] [expr {$y - 0.5}] [expr {$xc + 3.25 * $side + 0.55}] [expr {$y + 0.5}]
       squarer_via $x_tab $y 4 5
       draw_path metal4 0.3 $x_tab $y $x_gate $y
@@ -432,7 +446,8 @@ proc squarer {} {
     squarer_head $x_gate_low $head_top
     squarer_via $x_gate_low $head_top 2 3
     draw_path metal3 0.3 $x_gate_low $head_top $x_gate_low $y_lg
-    draw_path metal4 0.3 $x_gate_low $head_bottom $x_gate_low $t_gan
+    draw_path metal4 0.3 $x_gate_low $tab_low_far $x_gate_low $head_bottom
+    draw_path metal4 0.3 $x_gate_low $tab_low $x_gate_low $t_gan
     squarer_via $x_gate_low [expr {$side < 0 ? $t_gap : $t_gan}] 3 4
 
     # upper row, ug to gbp and gbn
@@ -443,27 +458,42 @@ proc squarer {} {
     draw_path metal3 0.3 $x_gate_up $head_bottom $x_gate_up $y_ug
     squarer_head $x_gate_up $head_top
     squarer_via $x_gate_up $head_top 2 4
-    draw_path metal4 0.3 $x_gate_up $c_up $x_gate_up $t_gbn
+    draw_path metal4 0.3 $x_gate_up $tab_up $x_gate_up $t_gbn
     squarer_via $x_gate_up [expr {$side < 0 ? $t_gbp : $t_gbn}] 3 4
   }
 
-  # inputs to the top plates
+  # inputs
+  # The a and b pairs reach their plates at opposite edges, so the short pair runs on Metal3 between the long
+  # pair's Metal4 tracks, an at the top and bn at the bottom, clear of the vss rail.
+  set x_ap [expr {$xc - 16.0}]
+  set x_an [expr {$xc + 16.0}]
+  set x_bp [expr {$xc - 25.6}]
+  set x_bn [expr {$xc + 25.6}]
+  set y_plate [expr {$y_low + 1.3}]
+  foreach {port y metal x} [list bn 2.55 4 $x_bn ap 3.45 3 $x_ap bp 4.6 3 $x_bp an 5.3 4 $x_an] {
+    draw_port $port metal2 0.15 $y input
+    draw_path metal2 0.3 0.15 $y 0.6 $y
+    squarer_via 0.6 $y 2 $metal
+    draw_path metal$metal 0.3 0.6 $y $x $y
+  }
+
+  # a and n up into the lower plates from below
+  foreach {x y metal} [list $x_ap 3.45 3 $x_an 5.3 4] {
+    squarer_via $x $y $metal 5
+    draw_via $x $y 5 6 0.62
+    squarer_rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] $y_plate
+  }
+
+  # b up past the lower plates on Metal5
+  foreach {x y metal plate_x} [list $x_bp 4.6 3 [expr {$xc - 21.1}] $x_bn 2.55 4 [expr {$xc + 21.1}]] {
+    squarer_via $x $y $metal 5
+    draw_path metal5 0.3 $x $y $x $c_up
+    squarer_rect metal6 [expr {min($x, $plate_x) - 0.82}] [expr {$c_up - 0.82}] [expr {max($x, $plate_x) + 0.82}] [expr {$c_up + 0.82}]
+    draw_via $x $c_up 5 6 0.62
+  }
+
   set x_lg 26.0
   set x_ug 25.2
-  set inputs [list \
-    ap 5.1 [expr {$xc - 24.2}] $c_low [expr {$xc - 13.1 - 8.0}] \
-    bp 4.3 [expr {$xc - 25.6}] $c_up [expr {$xc - 13.1 - 8.0}] \
-    an 3.5 [expr {$xc + 24.2}] $c_low [expr {$xc + 13.1 + 8.0}] \
-    bn 2.7 [expr {$xc + 25.6}] $c_up [expr {$xc + 13.1 + 8.0}]]
-  foreach {port y x y_cap plate_x} $inputs {
-    draw_path metal2 0.3 0.15 $y 0.6 $y
-    squarer_via 0.6 $y 2 3
-    draw_path metal3 0.3 0.6 $y $x $y
-    squarer_via $x $y 3 4
-    draw_path metal4 0.3 $x $y $x $y_cap
-    squarer_top_plate $x $y_cap $plate_x
-    draw_port $port metal2 0.15 $y input
-  }
 
   # bias generator, M7 and M8 in an n-well ring
   set y_p 69.6
