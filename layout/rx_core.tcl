@@ -396,13 +396,12 @@ proc squarer {} {
   }
 
   # core ring to vss
-  foreach x [list [expr {$xc - 11.0}] [expr {$xc + 11.0}]] {
-    foreach dx {-0.3 0.3} {
-      squarer_via [expr {$x + $dx}] $ring_b 1 2
-      squarer_via [expr {$x + $dx}] $vss_y 2 3
-    }
-    draw_path metal2 1.0 $x $ring_b $x $vss_y
+  # The strap drops from the ring's right-hand corner, past the plates' edge, so that no gate plate sits over vss.
+  foreach dy {0 0.6} {
+    squarer_via $ring_r [expr {$ring_b + $dy}] 1 2
+    squarer_via $ring_r [expr {$vss_y + $dy - 0.3}] 2 3
   }
+  draw_path metal2 0.6 $ring_r [expr {$ring_b + 0.6}] $ring_r $vss_y
 
   # coupling caps and gate bias resistors, mirrored about the core's centre line
   set y_low 6.2
