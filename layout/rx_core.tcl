@@ -280,14 +280,16 @@ proc squarer {} {
   squarer_rect metal1 [expr {$xc + 9.9}] $ring_b [expr {$xc + 11.56}] [expr {$y_q2 + 2.55}]
 
   # channel tracks
-  set t_xn1 [expr {$y_pair + 3.05}]
-  set t_gap [expr {$y_pair + 3.85}]
-  set t_gan [expr {$y_pair + 4.65}]
-  set t_xp1 [expr {$y_pair + 5.45}]
-  set t_outn [expr {$y_q1 + 3.05}]
-  set t_gbp [expr {$y_q1 + 3.85}]
-  set t_gbn [expr {$y_q1 + 4.65}]
-  set t_outp [expr {$y_q1 + 5.45}]
+  # The gate tracks take the outer places of each channel, so that each has one neighbour and the two halves of a
+  # gate pair sit apart.
+  set t_gap [expr {$y_pair + 3.05}]
+  set t_xn1 [expr {$y_pair + 3.85}]
+  set t_xp1 [expr {$y_pair + 4.65}]
+  set t_gan [expr {$y_pair + 5.45}]
+  set t_gbp [expr {$y_q1 + 3.05}]
+  set t_outn [expr {$y_q1 + 3.85}]
+  set t_outp [expr {$y_q1 + 4.65}]
+  set t_gbn [expr {$y_q1 + 5.45}]
   set t_xn3 [expr {$y_q2 + 3.05}]
   set t_xp3 [expr {$y_q2 + 3.85}]
 
@@ -446,8 +448,9 @@ proc squarer {} {
     squarer_via $x_gate_low $head_top 2 3
     draw_path metal3 0.3 $x_gate_low $head_top $x_gate_low $y_lg
     draw_path metal4 0.3 $x_gate_low $tab_low_far $x_gate_low $head_bottom
-    draw_path metal4 0.3 $x_gate_low $tab_low $x_gate_low $t_gan
-    squarer_via $x_gate_low [expr {$side < 0 ? $t_gap : $t_gan}] 3 4
+    set t_gate [expr {$side < 0 ? $t_gap : $t_gan}]
+    draw_path metal4 0.3 $x_gate_low $tab_low $x_gate_low $t_gate
+    squarer_via $x_gate_low $t_gate 3 4
 
     # upper row, ug to gbp and gbn
     set head_bottom [expr {$r_up + 0.19}]
@@ -457,8 +460,9 @@ proc squarer {} {
     draw_path metal3 0.3 $x_gate_up $head_bottom $x_gate_up $y_ug
     squarer_head $x_gate_up $head_top
     squarer_via $x_gate_up $head_top 2 4
-    draw_path metal4 0.3 $x_gate_up $tab_up $x_gate_up $t_gbn
-    squarer_via $x_gate_up [expr {$side < 0 ? $t_gbp : $t_gbn}] 3 4
+    set t_gate [expr {$side < 0 ? $t_gbp : $t_gbn}]
+    draw_path metal4 0.3 $x_gate_up $tab_up $x_gate_up $t_gate
+    squarer_via $x_gate_up $t_gate 3 4
   }
 
   # inputs
