@@ -466,8 +466,8 @@ proc squarer {} {
   }
 
   # inputs
-  # The a and b pairs reach their plates at opposite edges, so the short pair runs on Metal3 between the long
-  # pair's Metal4 tracks, an at the top and bn at the bottom, clear of the vss rail.
+  # ap and bp stop at the left-hand plates, so they run on Metal3 between the long Metal4 tracks of an and bn,
+  # which keeps an and bn apart and bn off the vss rail's edge.
   set x_ap [expr {$xc - 16.0}]
   set x_an [expr {$xc + 16.0}]
   set x_bp [expr {$xc - 25.6}]
@@ -480,23 +480,20 @@ proc squarer {} {
     draw_path metal$metal 0.3 0.6 $y $x $y
   }
 
-  # a and n up into the lower plates from below
+  # ap and an up into the lower plates from below
   foreach {x y metal} [list $x_ap 3.45 3 $x_an 5.3 4] {
     squarer_via $x $y $metal 5
     draw_via $x $y 5 6 0.62
     squarer_rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] $y_plate
   }
 
-  # b up past the lower plates on Metal5
+  # bp and bn up past the lower plates on Metal5
   foreach {x y metal plate_x} [list $x_bp 4.6 3 [expr {$xc - 21.1}] $x_bn 2.55 4 [expr {$xc + 21.1}]] {
     squarer_via $x $y $metal 5
     draw_path metal5 0.3 $x $y $x $c_up
     squarer_rect metal6 [expr {min($x, $plate_x) - 0.82}] [expr {$c_up - 0.82}] [expr {max($x, $plate_x) + 0.82}] [expr {$c_up + 0.82}]
     draw_via $x $c_up 5 6 0.62
   }
-
-  set x_lg 26.0
-  set x_ug 25.2
 
   # bias generator, M7 and M8 in an n-well ring
   set y_p 69.6
@@ -556,6 +553,8 @@ proc squarer {} {
   squarer_via 1.8 $vss_y 2 3
 
   # lg and ug lines
+  set x_lg 26.0
+  set x_ug 25.2
   draw_path metal3 0.3 $x_d9 $y_lg_line $x_lg $y_lg_line
   draw_path metal3 0.3 $x_d10 $y_ug_line $x_ug $y_ug_line
   squarer_via $x_lg $y_lg_line 2 3
