@@ -685,6 +685,143 @@ Chain benches took ten minutes a run and read weak echoes low
    up to +0.33 mV (detect silent_mv at tt -0.17 to +0.13 mV, gating memory_mv at ff_cold -2.71 to -2.37 mV), which
    would flatter the frame-memory and pedestal rows, so reltol stays at 1e-4.
 
+Drawn core
+----------
+
+The squarer, the integrator and the comparator are drawn in Magic by one script, ``layout/rx_core.tcl``, from the
+kit's device generators. Each leaf is drawn in rows with a Metal3 vss rail along its bottom edge and a vdd rail
+along its top, its signal inputs on the left edge, its outputs on the right, its bias currents at the top and its
+clocks at the bottom. rx_core places the three leaves side by side on the vss row, 12 um apart, and joins them with
+hand-placed paths (``make layout``). ``make extract`` takes Magic's extraction (capacitance only) through
+``signoff extract`` and merges each device's fingers (``scripts/merge_fingers.tcl``), and every bench of
+signoff/radar_rx.toml and signoff/rx_core.toml simulates that netlist in place of the three schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Matching
+   * - squarer
+     - 83.0 x 75.6
+     - lower pair ABBA with end dummies, quad as a two-row cross-quad with end dummies, both in one substrate ring
+       with the loads (R5 and R6 as four bars each, interleaved ABBAABBA); coupling capacitors and gate resistors
+       mirrored about the centre line
+   * - integrator
+     - 281.0 x 106.6
+     - input pair ABBA in an n-tap ring, tails, mirrors and cascodes interleaved (ABCDDCBA for the four NMOS
+       mirrors) with end dummies; auto-zero and steering switches as mirrored pairs; the MIM capacitors in a row of
+       their own
+   * - comparator
+     - 148.3 x 88.0
+     - MA1/MA2, MA3/MA4 and MINP/MINN each ABBA with end dummies, MA1/MA2 and MA3/MA4 in n-wells of their own
+       (bulk on the tails); latch and resets mirrored about its centre line; R1/R2 and R3/R4 side by side between
+       dummy strips
+
+The block benches now instantiate rx_core as well, since its leaves are no longer cells of their own: the
+front end loads the LNA with the whole core held in auto-zero, the loop and noise benches reach the integrator's
+nets as xcore.xintegrator.NET (signoff maps them onto the extracted names), and the offset bench is one deck again,
+the core between frames with its own follower holding vrst and the ramp driving vint through 5 kohm. It no longer
+prints the comparator's own power, which the core's shared supply does not separate. The switch drivers moved into a
+subcircuit of their own (rx_drivers in circuits/rx_channel.spice) and the frame fixture into
+benches/sequencing.spice, so that the core bench sequences the core through the same kit cells as the channel.
+
+What is not done: the common-centroid arrays are one row deep, each dummy and half of the comparator's pairs sits
+in its own tap ring, the squarer's inputs come in from the left edge with unequal wires (ap/an 9.7/17.4 fF,
+bp/bn 12.6/20.9 fF), the set-reset latch is not mirrored, and none of the leaves is compacted.
+
+Magic wrote a resistor's pSD as a ring once its leaf had been loaded again
+   rx_core's first GDS failed EXTB.c (EXTBlock to pSD) at 56 places in the comparator, whose own GDS was clean.
+   The same rppd cell came out of one Magic session with pSD over its whole body in comparator.gds and as a ring
+   round the body in rx_core.gds, and a second write of comparator.gds after rx_core had been drawn gave the ring
+   too; drawing rx_core's paths had loaded the leaf again. rx_core is now drawn in a Magic of its own that reads
+   the three leaves' GDS with ``gds readonly true``, so the leaves go into rx_core.gds exactly as they were
+   checked.
+
+Ports read 0.15 um off, and stale cells came back
+   ``pin_at`` took a label's lower-left corner, which for a port drawn as a 0.3 um patch is 0.15 um off its
+   centre; rx_core's first paths met the comparator's output stubs off centre and failed M2.b. It now takes the
+   centre. A leaf's .mag left in build/layout from an earlier run was read back in place of the cell being drawn
+   (no label D0, a cell on top of an identical copy), so ``make layout`` removes them first. Reading a device's
+   labels once left the device cell open for editing; the labels and the cell's box are now read in one pass.
+
+Magic's extraction ran four times slower than the schematic
+   Magic extracts every finger of a generated transistor as a device of its own: 790 transistors where the
+   schematic has 88. The core bench took 19 min 20 s at tt on that netlist against 4 min 30 s on the schematic.
+   ``scripts/merge_fingers.tcl`` sums fingers with the same gate, bulk, length and source/drain nets into one
+   device (w, ad, as, pd and ps added, ng counted) and drops dummies whose drain, gate and source are one net, as
+   LVS does; every capacitor stays. The merged netlist runs in 5 min 9 s. ``signoff extract`` on a configuration
+   that names the merged netlist hands that netlist back, so make extract takes Magic's own from
+   ``layout/extract.toml``. A first version counted lines instead of adding ng, so merging twice set ng to 1, and
+   the benches run on that netlist read a 1346% gating leak; the merge now adds ng and has a test for merging
+   twice.
+
+   The two netlists do not simulate alike. On the core bench at tt Magic's per-finger netlist gives vint30 =
+   203.7 mV and the merged one 261.2 mV (before the second layout pass), 2.1 dB apart at every amplitude, with the
+   same operating point to 0.1 mV. One nmos and one pmos of 24 fingers against 24 single fingers with the
+   extracted areas agree to 0.1% in DC and at 3.7 GHz small-signal, and the merged run moves by 0.3% with a 10 ps
+   maximum step or reltol 1e-5. Putting only the squarer's devices back as fingers gives 226.8 mV, so the
+   difference sits in the squarer's large-signal behaviour at 3.7 GHz. We have not found its cause. The
+   sign-off simulates the merged netlist, which describes each device as its schematic does; the per-finger
+   figure is the lower bound a review should keep in mind.
+
+Extraction cost the core 2 to 3 dB of conversion and moved the pedestal by +3 mV
+   The core bench at tt read vint30 = 385.5 mV and a zero frame of -0.27 mV on the schematic, and 261.2 mV and
+   -2.71 mV on the first extracted core. Runs with the capacitors of one group of nets deleted from the extracted
+   netlist located the loss: those on xintegrator.o gave 333.5 mV, those on sqp, sqn, gl and gr 298.7 mV, those
+   on vint 335.9 mV. The output cascodes M24 and M25 carried Metal2 on both source and drain, which coupled 55 fF
+   from o to their sources. The integrator's second layout pass keeps o's tracks off its neighbours' Metal2,
+   leaves the cascodes' source stripes on Metal1 and balances gl and gr: o 115.5 to 54.6 fF, gl/gr 30.9/39.1 to
+   29.8/29.4 fF, and vint30 = 299.0 mV. We then halved the transconductor's degeneration (R2, rhigh 8/2.4 to 8/1.2
+   um), which at tt alone gave +1.3 dB (346.7 mV). Two more trials on top of it, at ss_hot where the detect
+   margin is least, were not kept: taking out C6 (24 fF) raised the 10 mV echo by 0.6 dB but the pedestal with
+   it, and 300 fF more on each input coupling capacitor raised it by 0.1 dB only, so the gates' divider is not
+   where the signal goes.
+
+   The zero frame then read +2.94 mV. Deleting the couplings of the six switch phases to every signal net took it
+   to -0.23 mV, and those of gate and gate_b alone to +0.30 mV, while the az and rst phases' own couplings moved
+   it by 0.5 mV or less. gate coupled 1.07 fF to o and gate_b 0.33 fF, so each gate edge left a net charge on the
+   integration node; 0.74 fF more from gate_b to o in the bench gave +0.37 mV. The integrator's third layout
+   pass runs both phases past o alike.
+
+The squarer's 3.7 GHz nodes cost more at the slow corners
+   At ss_cold the core bench read vint30 = 364.6 mV and a square-law error of 1.600 dB, over the core's 1.5 dB row;
+   deleting the extracted capacitors on the squarer's inputs, its gates (gap, gan, gbp, gbn) and its tails (xp,
+   xn) gave 446.4 mV and 1.132 dB. Each dB lost before the squaring is two after it, and at the slow corners the
+   LNA's loads are larger, so the same wiring takes more there. 140 fF more on each coupling capacitor gave 0.4 dB
+   only, so the gates' divider is the lesser part. The squarer's RF pass brings each input in at its capacitor,
+   leaves each gate from the plate's corner nearest its transistors, shortens the tail tracks and moves the ring's
+   vss strap out from under the capacitors: ap/an 10.1/18.0 to 9.3/11.6 fF, bp/bn 13.2/21.3 to 10.8/14.9 fF, the
+   gates from about 20 to 17 to 18 fF, xp/xn from 24.6 to 22.3 fF, and 377.9 mV and 1.571 dB at ss_cold. The inputs
+   stay unequal because all four ports sit at the left edge; the gates' remaining 8 fF to vss is mostly the
+   coupling capacitors' Metal5 bottom plates, which face the gates in the schematic.
+
+DRC and LVS on the way
+   Every failure below was met while drawing the leaves, each with its cause and fix; none is left.
+
+   - Kit transistors with their own tap ring and one-sided gate contacts (pSD.i, pSD.j): a gate contact on one
+     side pulls the ring in until pSD no longer covers the gate. The comparator keeps both contacts on Metal1
+     (viagate 0) and moves the ring out (diff_gate_space 0.3); the squarer draws its own rings.
+   - M2.b beside generated gates: the generator's gate via strip sits 0.15 um from the drain's Metal2. Gates are
+     taken up on Metal1 (viagate 0, botc 0).
+   - Minimum areas (M1.d, M2.d, M3.d, M4.d) and via endcaps (V1.c1 to V4.c1, M2.c1 to M5.c1): bare 0.26 um via
+     stacks, gate pads, and the rppd cell's small Metal2 heads. Every via gets a 0.29 um or larger pad on each metal
+     it passes, and every pad a wire.
+   - NW.b1 between the integrator's two PMOS rows: one n-well box covers both. CntB.a1/b/b2 where a tap strip met
+     R2's own ring: the strip stops short and joins the ring on Metal1.
+   - LVS, "port vdd lacks 6 sg13_lv_pmos body": tap trunks without Via3 left the switches' n-well floating. Every
+     tap stack reaches Metal4.
+   - LVS, the coupling capacitors' plates cut off (gap, gan, gbp, gbn, and C6 in the integrator): Metal5 tabs that
+     stopped 0.25 um short of the plate. The tabs now land on it.
+   - LVS, ideal elements: the schematics still held their cparasitic wire loads, which extraction now gives; they
+     were removed from the three sheets.
+   - rx_core, ib_cmp shorted to vdd: its via stack sat on the comparator's port label, under the leaf's vdd rail.
+     The bias ports now leave on Metal2 past the leaf's top edge before climbing to Metal4.
+   - rx_core, M2.b at the comparator's edges: 0.5 um paths on stubs 0.6 um apart. The top-level paths are 0.3 um,
+     as the leaves' stubs are.
+   - The squarer's and the comparator's sheets first netlisted net1 to net6 for internal nets: a wire's lab
+     attribute does not name its net in xschem, so those nets carry lab_wire labels.
+
 Crossed corners
 ---------------
 
