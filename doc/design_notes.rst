@@ -796,6 +796,17 @@ The squarer's 3.7 GHz nodes cost more at the slow corners
    stay unequal because all four ports sit at the left edge; the gates' remaining 8 fF to vss is mostly the
    coupling capacitors' Metal5 bottom plates, which face the gates in the schematic.
 
+Where the drawn core stands
+   With the squarer's RF pass and the degeneration halved, the chain at ss_cold reads a square-law error of 1.269
+   dB (1.02 dB on the schematic) and vint30 = 205.5 mV, and detect at ss_hot a margin of 6.07 mV (12.2 mV on the
+   schematic), under its 7.5 mV row. R2 at 1.8 um instead of 1.2 um was worse on both (1.537 dB, 4.63 mV), and on
+   the core bench at ss_cold it left the error where it was (1.582 against 1.571 dB), so the core's compression
+   there is the squarer's, not the transconductor's. R2 stays at 1.2 um. detect_margin and the core's
+   core_square_law at ss_cold are pending with these figures. The next steps are the coupling capacitors turned
+   round, so that their Metal5 bottom plates load the inputs and not the gates (about 8 fF of each gate's 17 fF),
+   the inputs brought into the squarer symmetrically from both sides, and a look at why Magic's per-finger netlist
+   reads lower.
+
 DRC and LVS on the way
    Every failure below was met while drawing the leaves, each with its cause and fix; none is left.
 
