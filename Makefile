@@ -99,9 +99,17 @@ flow: rtl/rx_sequencer.sv flow/config.mk flow/constraint.sdc flow/figures.tcl sc
 test:
 	tclsh tests/run.tcl
 
-# every configuration is run, and the open items are printed whatever the verdicts
+# every configuration is run, side by side, and the open items are printed whatever the verdicts; each run's
+# output is printed whole once both have ended
 check: build test
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status; } & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+	  test "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 || status=1; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # runs outside CI, recorded in doc/design_notes.rst

@@ -56,18 +56,18 @@ let stop = coarse + 0.5m
 set start = $&start
 set stop = $&stop
 
-* fine ramp, 0.05 mV per strobe, rising through the coarse trip point
+* fine ramp, 0.1 mV per strobe, rising through the coarse trip point
 alterparam vstart=$start
 alterparam vstop=$stop
-alterparam nstrobe=40
+alterparam nstrobe=20
 reset
-tran 50p 332n
+tran 50p 172n
 meas tran tflip when v(dout)=$half rise=1 td=8n
 let tstrobe = 4n + 8n * floor((tflip - 4n) / 8n)
 let tend = tstrobe + 4n
 let ramp_level = v(ramp) - v(vrst)
 meas tran fine find ramp_level at=$&tstrobe
-let trip = fine - 0.025m
+let trip = fine - 0.05m
 set trip = $&trip
 let offset = trip * 1000
 echo "offset_mv = $&offset"
