@@ -807,6 +807,15 @@ Where the drawn core stands
    the inputs brought into the squarer symmetrically from both sides, and a look at why Magic's per-finger netlist
    reads lower.
 
+CI took 38 minutes with the extracted core
+   The first CI run with the extracted core (commit 0943141) took 38 min 43 s on 8 cores, against 26 min 39 s on the
+   schematics. The offset bench now simulates the whole core instead of the comparator alone, about 113 s a run over
+   35 runs (44 s before), and the chain benches run about 15% longer. We stepped the offset bench's fine ramp at 0.1
+   mV instead of 0.05 mV (half its length; the offset's spread is 1.15 mV) and run the two configurations side by
+   side in make check. The next run (78ca752) took 38 min 35 s, with three schematic runs of ours beside it at the
+   end; the 30-minute aim is missed. The remaining time is in detect (16 mismatch samples and five corners, about 6
+   min a run) and the offset's 30 samples.
+
 DRC and LVS on the way
    Every failure below was met while drawing the leaves, each with its cause and fix; none is left.
 

@@ -18,48 +18,67 @@ the datasheet, because breathing echoes swing widely with distance and posture.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/radar_rx.toml`, the one that `.ci/run` made on a clean
-clone of commit d33fd40 (the design as committed here; later commits change documents only). It simulated the
-schematics of the five leaf cells, the kit's standard cells and the sequencer through d_cosim at the five corners
-(tt 1.2 V 27 C, ss_cold 1.08 V -10 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -10 C, ff_hot 1.32 V 85 C), with 16
-mismatch samples of detect and 30 of the comparator at tt. No layout is drawn yet, and no figure comes from an
-extracted netlist or from a model. The worst value over the corners is given, with where it fell.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 78ca752 (the design as committed
+here; later commits change documents only), which ran `signoff run` on signoff/radar_rx.toml and
+signoff/rx_core.toml. The LNA and the bias block are simulated from their schematics and the core (squarer,
+integrator and comparator) from its extracted layout: Magic's capacitance-only extraction with each device's fingers
+merged (make extract): 88 transistors, 16 MIM capacitors, 27 resistor pieces and 743 wiring capacitors. The sequencer runs
+through d_cosim at the five corners (tt 1.2 V 27 C, ss_cold 1.08 V -10 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V -10 C,
+ff_hot 1.32 V 85 C), with 16 mismatch samples of detect and 30 of the comparator at tt. The worst value over the
+corners is given, with where it fell.
 
-| Figure | Specification or budget | Result | Where | Netlist |
-|---|---|---|---|---|
-| Detection errors, 8 echo frames of 10 mV then 8 silent frames | 0 | 0 at every corner and in 16 mismatch samples | all | schematic |
-| Least margin of vint over the threshold with a 10 mV echo | at least 7.5 mV (3 sigma of the budgeted noise) | 11.1 mV (29.2 mV at tt) | ss_hot | schematic |
-| Square-law error, 3 to 30 mV, slope-2 fit | at most 1.5 dB | 0.96 dB (0.34 dB at tt) | ss_cold | schematic |
-| Integrated output at 10 mV, vint - vrst | within 3 dB of tt | missed, 26.1 to 62.0 mV (44.2 mV at tt) | ss_hot, ff_cold | schematic |
-| Integrated output at 30 mV, vint - vrst | within 3 dB of tt | missed, 215 to 537 mV (381 mV at tt) | ss_hot, ff_cold | schematic |
-| Gating leak, echo 3 ns outside the window, after a zero frame | below 10% | 3.8% (2.8% at tt) | ff_hot | schematic |
-| Zero frame after a 30 mV echo, vint - vrst | within 3 mV | -2.71 mV (-1.66 mV at tt) | ff_cold | schematic |
-| 10 mV echo after a 100 mV one, and the silent frame after it | 0 errors | 0 errors, least margin 9.7 mV | ss_hot | schematic |
-| Detection with 20 mV peak to peak of 100 MHz ripple on vdd, 5 echo and 5 silent frames | 0 errors | missed, 1 of 5 echoes (0.39 mV over the threshold when measured); 0 at the other corners | ss_hot | schematic |
-| S11, 3.1 to 4.8 GHz | at most -9 dB | -14.0 dB | ss_cold | schematic |
-| Gain, LNA input to squarer input | 12 to 17 dB | 13.5 to 16.2 dB (14.7 to 15.6 dB at tt) | ss_hot, ff_cold | schematic |
-| Noise figure at 4 GHz (stretch) | at most 4.5 dB | 3.94 dB (3.28 dB at tt) | ss_hot | schematic |
-| Supply power, gate open | at most 20 mW at tt | 9.14 mW | tt | schematic |
-| Bias settling, ramps and zero-current start | at most 5 us | 0.68 us | ss_cold | schematic |
-| Bias loop gain, largest over frequency, both multipliers | at most 0.8 | 0.35 | ss_cold | schematic |
-| Auto-zero loop phase margin | at least 60 deg | 75.0 deg | ff_hot | schematic |
-| Integrated-output noise, window and frozen at the end of auto-zero, estimate from .noise | quoted | 4.08 mV at tt, 3.06 to 5.08 mV | ff_hot | schematic |
-| Integrated-output noise | at most 2.5 mV (threshold budget) | missed, 5.08 mV | ff_hot | schematic |
-| Least detect margin over the largest noise | at least 3 | missed, 2.19 (3.0 at ss_hot corner by corner) | ss_hot, ff_hot | schematic |
-| Comparator offset at each corner's vrst, untrimmed, 30 mismatch samples at tt | at most 1.5 mV sigma (budget) | 1.29 mV sigma | tt | schematic |
-| Comparator kickback, and decision at 1 mV overdrive | at most 1 mV, 3 ns | 0.73 mV (ff_cold), 788 ps (ss_cold) | | schematic |
-| Silent-frame pedestal, vint - vrst | within 3 mV (budget) | -0.93 mV | ff_cold | schematic |
-| Pedestal spread over 16 mismatch samples | at most 1.5 mV sigma (budget) | 0.47 mV | tt | schematic |
-| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | | RTL |
-| Sequencer worst setup and hold slack, 5% derate | at least 0 ns | 0.16 ns (slow setup), 0.13 ns (fast hold) | | routed netlist |
-| Routing and antenna violations | 0 | 0 | | routed netlist |
-| Model against transistors, and square law on the model | at most 1 dB, 1.5 dB | not built yet | | |
+| Figure | Specification or budget | Result | Where |
+|---|---|---|---|
+| Detection errors, 8 echo frames of 10 mV then 8 silent frames | 0 | 0 at every corner and in 16 mismatch samples | all |
+| Least margin of vint over the threshold with a 10 mV echo | at least 7.5 mV (3 sigma of the budgeted noise) | missed, 6.07 mV (23.6 mV at tt) | ss_hot |
+| Square-law error, 3 to 30 mV, slope-2 fit | at most 1.5 dB | 1.27 dB (0.31 dB at tt) | ss_cold |
+| Integrated output at 10 mV, vint - vrst | within 3 dB of tt | missed, 21.1 to 56.6 mV (38.6 mV at tt) | ss_hot |
+| Integrated output at 30 mV, vint - vrst | within 3 dB of tt | missed, 167 to 487 mV (329 mV at tt) | ss_hot |
+| Gating leak, echo 3 ns outside the window, after a zero frame | below 10% | 5.8% (4.0% at tt) | ss_hot |
+| Zero frame after a 30 mV echo, vint - vrst | within 3 mV | -1.43 mV (-0.93 mV at tt) | ff_cold |
+| 10 mV echo after a 100 mV one, and the silent frame after it | 0 errors | 0 errors | all |
+| Detection with 20 mV peak to peak of 100 MHz ripple on vdd, 5 echo and 5 silent frames | 0 errors | missed, 2 of 5 echoes; 0 at the other corners | ss_hot |
+| S11, 3.1 to 4.8 GHz | at most -9 dB | -14.0 dB | ss_cold |
+| Gain, LNA input to squarer input | 12 to 17 dB | 12.9 to 16.0 dB | ss_hot, ff_cold |
+| Supply power, gate open | at most 20 mW at tt | 9.15 mW | tt |
+| Bias settling, ramps and zero-current start | at most 5 us | 0.68 us | ss_cold |
+| Bias loop gain, largest over frequency, both multipliers | at most 0.8 | 0.35 | ss_cold |
+| Auto-zero loop phase margin | at least 60 deg | 70.3 deg | ff_hot |
+| Integrated-output noise, window and frozen at the end of auto-zero, estimate from .noise | at most 2.5 mV (threshold budget) | missed, 3.02 to 4.92 mV | ff_hot |
+| Least detect margin over the largest noise | at least 3 | missed, 1.23 | ss_hot, ff_hot |
+| Comparator offset, untrimmed, 30 mismatch samples at tt | at most 1.5 mV sigma (budget) | 1.15 mV sigma | tt |
+| Comparator kickback, and decision at 1 mV overdrive | at most 1 mV, 3 ns | 0.92 mV (ff_cold), 1.89 ns (ss_cold) | |
+| Silent-frame pedestal, vint - vrst | within 3 mV (budget) | +0.52 mV | ss_hot |
+| Pedestal spread over 16 mismatch samples | at most 1.5 mV sigma (budget) | 0.34 mV | tt |
+| Core alone, square-law error at tt's LNA levels (signoff/rx_core.toml) | at most 1.5 dB | missed, 1.571 dB (0.29 dB at tt) | ss_cold |
+| rx_core DRC (the kit's KLayout deck), LVS, and the layout fault | 0, matched, caught | 0, 118 devices and 21 ports matched, caught | |
+| Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | RTL |
+| Sequencer worst setup and hold slack, 5% derate | at least 0 ns | 0.16 ns (slow setup), 0.13 ns (fast hold) | routed netlist |
+| Model against transistors, and square law on the model | at most 1 dB, 1.5 dB | not built yet | |
 
-The chain benches of this run hold their time step near 5 ps through each echo (doc/design_notes.rst, "Chain
-benches took ten minutes a run"), which raised the echo figures by 1 to 7% against the run before, most for the
-weakest echoes. The pending list, `signoff/pending`, names what is not met or not built and why. CI took 26 min
-39 s on 8 cores (user time 197 min). Its slowest bench was detect, up to 357 s a run over 21 runs (five corners and
-16 mismatch samples, 105 min of the user time); squarelaw took up to 306 s a run.
+signoff reports rx_core's area as 62,453 um2 and its extracted wiring capacitance as 1,967 fF. The layout is
+doc/rx_core_layout.png (drawn by layout/rx_core.tcl at 78ca752, made by `make picture`), squarer left, integrator
+middle, comparator right.
+
+The extraction cost conversion, most at the slow corners, and the detect margin at ss_hot and the core's own square
+law at ss_cold went under their rows; doc/design_notes.rst ("Drawn core") gives the cause, the three layout passes
+and the trials, and signoff/pending the figures. The same figures on the schematic and on the extracted core, at tt
+(schematic: `signoff sim signoff/radar_rx.toml detect squarelaw gating --corner tt --samples 0 --schematic` at
+78ca752; comparator offset: the 30-sample run of the offset bench on the schematic at 9d4f89a, with the fine ramp at 0.05
+mV a strobe and R2 at its earlier 2.4 um, which the offset bench does not see; extracted: the CI run above):
+
+| Figure at tt | Schematic | Extracted core |
+|---|---|---|
+| Silent-frame pedestal, vint - vrst (detect) | -0.04 mV | +0.29 mV |
+| Square-law error, 3 to 30 mV (squarelaw) | 0.55 dB | 0.31 dB |
+| vint - vrst at 10 mV (detect) | 53.1 mV | 38.6 mV |
+| vint - vrst at 30 mV (squarelaw) | 446 mV | 329 mV |
+| Gating leak (gating) | 2.8% | 4.0% |
+| Comparator offset, sigma of 30 samples (offset) | 1.31 mV | 1.15 mV |
+
+CI took 38 min 35 s on 8 cores, over its 30-minute aim. Its slowest bench was detect, up to 6 min a run over 21
+runs; the offset bench now simulates the whole core, about 1.5 min a run over 35 runs. The run before it, at
+0943141 with the offset bench's finer ramp and the two configurations one after the other, took 38 min 43 s.
 
 ## Use
 
