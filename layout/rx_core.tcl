@@ -126,7 +126,6 @@ proc draw_path {layer w args} {
     box values [expr {min($x0,$x1) - $h}] [expr {min($y0,$y1) - $h}] [expr {max($x0,$x1) + $h}] [expr {max($y0,$y1) + $h}]
     paint $layer
   }
-  set ::last_path [lrange $args end-1 end]
 }
 
 # a via stack at x y from metal a to metal b (1 to 5), each cut with its metals around it
@@ -200,15 +199,9 @@ proc squarer_ring {x0 y0 x1 y1 diff cont} {
   }
 }
 
-# pin_at leaves the device cell open for editing when its labels are not cached yet, so read them first
-proc squarer_pin {name label} {
-  labels_of [instance list celldef $name]
-  return [pin_at $name $label]
-}
-
 # source and drain columns of a generated MOS, left to right as drawn from its first drain
 proc squarer_columns {name nf pitch} {
-  lassign [squarer_pin $name D0] x0
+  lassign [pin_at $name D0] x0
   set step [expr {"sideways" in $::orient($::cell,$name) ? -$pitch : $pitch}]
   set cols {}
   for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$x0 + $k * $step}] }
@@ -540,10 +533,10 @@ proc squarer {} {
   draw_path metal1 0.16 3.0 $rail_n 5.6 $rail_n
   squarer_via $x_gn $rail_n 1 2
   squarer_drop $x_gn $rail_n $y_lg_line
-  lassign [squarer_pin M9 D] x_d9
-  lassign [squarer_pin M9 S] x_s9
-  lassign [squarer_pin M10 D] x_d10
-  lassign [squarer_pin M10 S] x_s10
+  lassign [pin_at M9 D] x_d9
+  lassign [pin_at M9 S] x_s9
+  lassign [pin_at M10 D] x_d10
+  lassign [pin_at M10 S] x_s10
   squarer_drop $x_d9 [expr {$y_n + 2.0}] $y_lg_line
   set y_ug_line [expr {$y_n - 1.2}]
   squarer_drop $x_d10 [expr {$y_n + 0.4}] $y_ug_line
@@ -712,6 +705,13 @@ proc integrator_unit {row kind tap_net x drain_tracks gate_tracks spec} {
     integrator_point $row g $index $gate $gate_x
   }
   return [expr {$x + $width}]
+}
+
+# a matched pair as five ABBA groups between two dummies
+proc integrator_abba {left right dummy} {
+  set units [list $dummy]
+  foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
+  return [lappend units $dummy]
 }
 
 # units side by side over one tap strip, with the n-well for PMOS
@@ -887,9 +887,7 @@ proc integrator {} {
   set left {M1 2 0.13 2 s1 dl gl}
   set right {M2 2 0.13 2 s2 dr gr}
   set dummy {dummy 2 0.13 2 vdd vdd vdd}
-  set units [list $dummy]
-  foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
-  lappend units $dummy
+  set units [integrator_abba $left $right $dummy]
   integrator_group P1 p 5.0 {dl 0 s1 1 s2 2 dr 3} {gl 2 gr 0} $units
 
   set left {M10 2 0.5 4 vdd s1 ib_int}
@@ -905,15 +903,11 @@ proc integrator {} {
   set left {M6 2 0.2 4 vdd pl pm}
   set right {M7 2 0.2 4 vdd pc pm}
   set dummy {dummy 2 0.2 4 vdd vdd vdd}
-  set units [list $dummy]
-  foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
-  lappend units $dummy
+  set units [integrator_abba $left $right $dummy]
   integrator_group P2 p 38.0 {pl 3 pc 4} {pm 0} $units
   set left {M38 2 0.2 4 pl pm vcp {} pm}
   set right {M25 2 0.2 4 o pc vcp {} pc}
-  set units [list $dummy]
-  foreach i {1 2 3 4 5} { lappend units $left $right $right $left }
-  lappend units $dummy
+  set units [integrator_abba $left $right $dummy]
   integrator_group P2 p 114.0 {o 0 pl 3 pc 4 pm 5} {vcp 0} $units
 
   # NMOS bias, cascodes and mirrors
@@ -1138,24 +1132,16 @@ proc comparator_device {name type x y params {orient ""}} {
   }
   set b [device $name $type $x $y $params $orient]
   set def ${type}_[magic::get_gencell_hash [magic::gencell_defaults $type sg13g2 $params]]
-  if {![info exists ::comparator_defbox($def)]} {
-    set here [cellname list self]
-    load $def
-    select top cell
-    set ::comparator_defbox($def) [select bbox]
-    select clear
-    load $here
-    labels_of $def
-  }
+  labels_of $def
   set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
   set ::comparator_dev($name) [list $def $b $orient $nf [dict get $params w]]
   return $b
 }
 
-# pin_at reads the labels through a reload of the cell, after which instance lookups fail, so we keep our own table
+# pin_at from the box kept at placement, which saves a selection on each of the many lookups
 proc comparator_pin {name lab} {
   lassign $::comparator_dev($name) def b orient
-  lassign $::comparator_defbox($def) cx0 cy0
+  lassign $::cellbox($def) cx0 cy0
   lassign [dict get $::labels($def) $lab] lx ly
   lassign $b px0 py0 px1 py1
   set x [expr {"sideways" in $orient ? $px1 - ($lx - $cx0) : $px0 + ($lx - $cx0)}]
