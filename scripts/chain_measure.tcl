@@ -136,8 +136,8 @@ proc chain::detect {frames pulses} {
         silent_mv [expr {1e3 * [tcl::mathfunc::max {*}$silent]}]]
 }
 
-# square law: outputs above the zero frame against amplitude, fitted with slope 2 in dB
-proc chain::square_law {amplitudes outputs zero} {
+# square law: signed deviation in dB of each output above the zero frame from a least-squares fit of slope 2
+proc chain::square_law_deviations {amplitudes outputs zero} {
     if {[llength $amplitudes] != [llength $outputs] || [llength $amplitudes] < 2} {
         error "square law needs two or more amplitudes, each with an output"
     }
@@ -157,13 +157,14 @@ proc chain::square_law {amplitudes outputs zero} {
         set sum [expr {$sum + $yi - 2 * $xi}]
     }
     set intercept [expr {$sum / [llength $x]}]
+    return [lmap xi $x yi $y {expr {$yi - 2 * $xi - $intercept}}]
+}
 
+# square-law error: the largest deviation from the fit
+proc chain::square_law {amplitudes outputs zero} {
     set worst 0.0
-    foreach xi $x yi $y {
-        set deviation [expr {abs($yi - 2 * $xi - $intercept)}]
-        if {$deviation > $worst} {
-            set worst $deviation
-        }
+    foreach deviation [square_law_deviations $amplitudes $outputs $zero] {
+        set worst [expr {max($worst, abs($deviation))}]
     }
     return $worst
 }

@@ -40,6 +40,14 @@ switch -- $bench {
             lappend outputs [dict get $frame over_reset]
         }
         figure error_db [chain::square_law $amplitudes [lrange $outputs 1 end] [lindex $outputs 0]]
+
+        # each point, for the square-law curves and the extraction check
+        set deviations [chain::square_law_deviations $amplitudes [lrange $outputs 1 end] [lindex $outputs 0]]
+        foreach output [lrange $outputs 1 end] deviation $deviations point [lsearch -all $amplitudes *] {
+            set label [format %02d [expr {$point + 1}]]
+            figure vint_${label}_mv [expr {1e3 * $output}]
+            figure deviation_${label}_db $deviation
+        }
         figure vint30_mv [expr {1e3 * [lindex $outputs end]}]
         figure zero_mv [expr {1e3 * [lindex $outputs 0]}]
         figure amp_first_mv [expr {1e3 * [lindex $amplitudes 0]}]

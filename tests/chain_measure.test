@@ -131,6 +131,16 @@ test square-law-linear {a linear law over a decade is far from slope 2} -body {
     format %.3f [chain::square_law $amplitudes $outputs 0.0]
 } -result 10.000
 
+test square-law-deviation-sign {one point 1 dB low of eleven sits below the fit, the others above it} -body {
+    set amplitudes [chain::square_law_amplitudes]
+    set outputs {}
+    foreach amplitude $amplitudes step {0 0 0 0 0 0 0 0 0 0 -1} {
+        lappend outputs [expr {0.2 + 400.0 * $amplitude * $amplitude * pow(10, $step / 20.0)}]
+    }
+    set deviations [chain::square_law_deviations $amplitudes $outputs 0.2]
+    list [format %.5f [lindex $deviations end]] [format %.5f [lindex $deviations 0]]
+} -result {-0.90909 0.09091}
+
 test square-law-below-zero {an output at or below the zero frame fails} -body {
     chain::square_law {0.003 0.03} {0.1 0.5} 0.1
 } -returnCodes error -match glob -result {*is not above the zero frame*}
