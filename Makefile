@@ -7,7 +7,7 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rx_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
+.PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe datasheet-runs datasheet ci-cost
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -154,3 +154,17 @@ crossed: build
 
 clean:
 	rm -rf build
+
+# the datasheet: its tables and curves come from the signoff run of make check (build/signoff/radar_rx), and
+# power by block from a run of its own
+datasheet-runs: build
+	$(SIGNOFF) sim benches/datasheet/datasheet.toml power_blocks --corner tt --samples 0 --out build/signoff/datasheet
+
+datasheet: layout
+	test -f build/signoff/radar_rx/report.json || { echo "run make check first" >&2; exit 1; }
+	tclsh scripts/datasheet_rows.tcl > doc/datasheet_rows.rst
+	tclsh scripts/datasheet_plots.tcl build/signoff/radar_rx build/signoff/datasheet doc/figures
+
+# CPU time of the last make check by bench, for README's table
+ci-cost:
+	tclsh scripts/ci_cost.tcl build/signoff/radar_rx build/signoff/rx_core

@@ -41,6 +41,14 @@ if load_noise > 0
 else
   echo "LNA load resistor makes no noise, nf_db not given"
 end
+
+* 2 to 6 GHz for the datasheet's curves
+ac lin 81 2e9 6e9
+let s11 = db(2 * v(rf_in) / v(src) - 1)
+let gain = db((v(outp) - v(outn)) / v(rf_in))
+set wr_singlescale
+set wr_vecnames
+wrdata frontend.txt s11 gain
 .endc
 
 .end

@@ -1,0 +1,95 @@
+# CPU cost of a signoff run by bench: tclsh scripts/ci_cost.tcl FOLDER... (each a build/signoff/NAME of a whole run)
+
+namespace eval cost {}
+
+# every simulation or command under a run folder: its group and its seconds, from the command file that signoff
+# writes when the run starts and the log that it closes when the run ends
+proc cost::runs {folder} {
+    if {![file isdirectory $folder]} {
+        error "no run folder at $folder"
+    }
+    set runs {}
+    foreach command [cost::find $folder run.log.cmd] {
+        set log [file join [file dirname $command] run.log]
+        if {![file exists $log]} {
+            error "no run.log beside $command"
+        }
+        set seconds [expr {[file mtime $log] - [file mtime $command]}]
+        if {$seconds < 0} {
+            error "$log is older than its command file"
+        }
+        lappend runs [list [cost::group $folder $command] $seconds]
+    }
+    if {![llength $runs]} {
+        error "no runs under $folder"
+    }
+    return $runs
+}
+
+proc cost::find {folder name} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $path]} {
+            lappend found {*}[cost::find $path $name]
+        } elseif {[file tail $path] eq $name} {
+            lappend found $path
+        }
+    }
+    return [lsort $found]
+}
+
+# spec/BENCH/... is a bench; a planted fault's copy is counted under the fault; anything else under its first folder
+proc cost::group {folder command} {
+    set parts [file split [string range $command [string length $folder] end]]
+    set parts [lrange $parts 1 end]
+    set fault [lsearch -glob $parts fault*]
+    if {$fault >= 0} {
+        return "[lindex $parts $fault]/[lindex $parts $fault+1]"
+    }
+    set spec [lsearch -exact $parts spec]
+    if {$spec >= 0 && $spec + 1 < [llength $parts] - 1} {
+        return [lindex $parts $spec+1]
+    }
+    return [lindex $parts 0]
+}
+
+# per group: runs, longest minutes a run, CPU-minutes
+proc cost::table {runs} {
+    set groups [dict create]
+    foreach run $runs {
+        lassign $run group seconds
+        dict update groups $group entry {
+            if {![info exists entry]} {
+                set entry {0 0 0}
+            }
+            lassign $entry count longest total
+            set entry [list [incr count] [expr {max($longest, $seconds)}] [expr {$total + $seconds}]]
+        }
+    }
+    set rows {}
+    dict for {group entry} $groups {
+        lassign $entry count longest total
+        lappend rows [list $group $count [expr {$longest / 60.0}] [expr {$total / 60.0}]]
+    }
+    return [lsort -real -decreasing -index 3 $rows]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {![llength $argv]} {
+        puts stderr "usage: tclsh scripts/ci_cost.tcl FOLDER..."
+        exit 2
+    }
+    set runs {}
+    foreach folder $argv {
+        lappend runs {*}[cost::runs $folder]
+    }
+    puts "| Bench | Runs | Longest run (min) | CPU-minutes |"
+    puts "|---|---|---|---|"
+    set sum 0.0
+    foreach row [cost::table $runs] {
+        lassign $row group count longest total
+        puts [format "| %s | %d | %.1f | %.1f |" $group $count $longest $total]
+        set sum [expr {$sum + $total}]
+    }
+    puts [format "| total | %d | | %.1f |" [llength $runs] $sum]
+}
