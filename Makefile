@@ -158,7 +158,9 @@ clean:
 # the datasheet: its tables and curves come from the signoff run of make check (build/signoff/radar_rx), and
 # power by block from a run of its own
 datasheet-runs: build
-	$(SIGNOFF) sim benches/datasheet/datasheet.toml power_blocks --corner tt --samples 0 --out build/signoff/datasheet
+	$(SIGNOFF) sim benches/datasheet/datasheet.toml power_blocks --corner tt --samples 0 --out build/signoff/datasheet/power
+	$(SIGNOFF) sim benches/datasheet/datasheet.toml noise_blocks --corner tt --samples 0 --schematic \
+	  --out build/signoff/datasheet/noise
 
 datasheet: layout
 	test -f build/signoff/radar_rx/report.json || { echo "run make check first" >&2; exit 1; }

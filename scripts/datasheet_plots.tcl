@@ -71,7 +71,7 @@ proc plots::gnuplot {script} {
 }
 
 proc plots::header {png title} {
-    return "set terminal pngcairo size 720,440 font 'DejaVu Sans,10' noenhanced\nset output '$png'\nset title '$title'\nset grid\nset key outside right\n"
+    return "set terminal pngcairo size 720,440 font 'DejaVu Sans,10' noenhanced\nset output '$png'\nset title '$title'\nset grid\nset key below\n"
 }
 
 proc plots::square_law {run out work} {
@@ -116,7 +116,7 @@ proc plots::frontend {run out work} {
         lappend parts_gain "'$table' skip 1 using (\$1/1e9):3 with lines lc $index title '$corner'"
     }
     set script "set terminal pngcairo size 720,600 font 'DejaVu Sans,10' noenhanced\nset output '$out/frontend.png'\n"
-    append script "set grid\nset key outside right\nset multiplot layout 2,1\n"
+    append script "set grid\nset key below\nset multiplot layout 2,1\n"
     append script "set title 'S11 of the LNA loaded by the core'\nset ylabel 'S11 (dB)'\nset xlabel 'frequency (GHz)'\n"
     append script "set arrow from 3.1,-9 to 4.8,-9 nohead lw 2 lc rgb 'red'\n"
     append script "plot [join $parts_s11 {, }]\nunset arrow\n"
@@ -154,7 +154,7 @@ proc plots::margin {run out work} {
     gnuplot $script
 }
 
-proc plots::noise {run out work} {
+proc plots::noise {run extra out work} {
     variable corners
     set stream [open $work/noise.dat w]
     foreach corner $corners {
@@ -164,16 +164,31 @@ proc plots::noise {run out work} {
             [expr {[figure $figures frozen_uv $folder] / 1e3}] [expr {[figure $figures vint_uv $folder] / 1e3}]]
     }
     close $stream
-    set script [header $out/noise.png "Integrated-output noise by contributor (estimate from .noise)"]
+
+    set folder [run_folder $extra/noise noise_blocks tt]
+    set figures [figures $folder]
+    set stream [open $work/noise_blocks.dat w]
+    foreach block {squarer integrator comparator bias} {
+        puts $stream [format "%s %.4f %.4f" $block [expr {[figure $figures window_${block}_uv $folder] / 1e3}] \
+            [expr {[figure $figures frozen_${block}_uv $folder] / 1e3}]]
+    }
+    close $stream
+
+    set script "set terminal pngcairo size 720,640 font 'DejaVu Sans,10' noenhanced\nset output '$out/noise.png'\n"
+    append script "set grid\nset key below\nset multiplot layout 2,1\n"
     append script "set style data histograms\nset style histogram clustered gap 1\nset style fill solid 0.7 border -1\n"
+    append script "set title 'Integrated-output noise at each corner (estimate from .noise, extracted core)'\n"
     append script "set ylabel 'sigma at vint (mV)'\nset yrange \[0:*\]\n"
     append script "set arrow from graph 0, first 2.5 to graph 1, first 2.5 nohead lw 2 lc rgb 'red'\n"
     append script "plot '$work/noise.dat' using 2:xtic(1) title 'window', '' using 3 title 'frozen at the end of auto-zero', '' using 4 title 'both'\n"
+    append script "unset arrow\nset title 'By block at tt (estimate from .noise, core leaves from their schematics)'\n"
+    append script "plot '$work/noise_blocks.dat' using 2:xtic(1) title 'window', '' using 3 title 'frozen at the end of auto-zero'\n"
+    append script "unset multiplot\n"
     gnuplot $script
 }
 
 proc plots::power {extra out work} {
-    set folder [run_folder $extra power_blocks tt]
+    set folder [run_folder $extra/power power_blocks tt]
     set figures [figures $folder]
     set stream [open $work/power.dat w]
     foreach {block name} {LNA lna_mw core core_mw bias bias_mw "switch drivers" drivers_mw} {
@@ -229,7 +244,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     plots::square_law $run $out $work
     plots::frontend $run $out $work
     plots::margin $run $out $work
-    plots::noise $run $out $work
+    plots::noise $run $extra $out $work
     plots::power $extra $out $work
     plots::layout build/layout/rx_core.gds doc/rx_core_layout.png $out
     foreach png {square_law frontend margin noise power layout} {
