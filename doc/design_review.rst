@@ -223,3 +223,64 @@ after each fix are in doc/design_notes.rst, and the rows are judged by every ``s
      - Four crossings (slow MOS with fast passives, fast MOS with slow ones, fast and hot at 1.08 V, slow and cold
        at 1.32 V) are run outside CI, one short bench for each block.
      - make crossed (benches/crossed/crossed.toml), table in the design notes
+
+Review of the drawn core
+------------------------
+
+The drawn core at fe2ca61 was reviewed on the landed project: a clean clone's CI, the benches on the extracted
+core at tt and the slow corners, and a reading of the model's plan against the budgets. The findings that concern
+the extraction, CI's time, the model and two measurements are covered here. D3, D4, D7, D8, D9, D11, D13, D14 and
+D16 concern the rebuilt core and the I/Q pair, and are covered when those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI used 303 CPU-minutes, over two hours on a 2-core machine, where a landing is refused after 120 minutes.
+     - blocks landing
+     - CPU_FIX
+     - CPU_COVER
+   * - D2
+     - A model characterised on the core leaves' schematics would carry 2.6 to 2.8 dB more conversion than the
+       extracted core and miss the 1 dB agreement row at every corner.
+     - blocks model_agreement
+     - The model bench lists lna, rx_core and bias, and characterises the extracted core through the real bias
+       block, reading inner nets under their extracted names.
+     - model at every corner (rows model_agreement, model_square_law)
+   * - D5
+     - A circuit fault written into a core leaf's sheet reaches LVS but no bench, since the benches simulate the
+       extracted netlist.
+     - loses coverage
+     - FAULT_FIX
+     - FAULT_COVER
+   * - D6
+     - Magic's per-finger netlist read 2.1 dB below the merged one on the core bench at tt, with the cause unknown.
+     - blocks every extracted figure
+     - EXTRACT_FIX
+     - make extract-check (tt and ss_cold), recorded in the design notes
+   * - D10
+     - The decision time came from dout, which holds the last decision, so a missed frame made it negative and a
+       run with no hit lost its other figures; the pilot at 7.4 GHz read a 4.8 GHz echo about 1% low.
+     - wrong figure
+     - D10_FIX
+     - D10_COVER
+   * - D12
+     - The core's square-law miss at ss_cold is a dip at 18.9 mV, where the comparator's input gate on vint turns
+       off, and not compression at 30 mV as the pending list said.
+     - wrong diagnosis
+     - The pending reasons of core_square_law and detect_margin are written from the measured cause. The circuit
+       fix (the comparator's load on vint) belongs to the rebuilt core.
+     - core at ss_cold (deviation of each amplitude printed); signoff/pending
+   * - D15
+     - Magic wrote the whole Metal1 of vint, gl and gr as the source junction of the three devices whose drain and
+       source are one net (about 8, 8 and 5.5 fF that do not exist).
+     - wrong figure
+     - The merge gives such a device the end diffusion of a single finger, w times 0.34 um, as its source
+       junction.
+     - tests/merge_fingers.test; every extracted figure rerun in CI
