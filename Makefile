@@ -7,7 +7,8 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rx_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
+.PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe \
+  extract-check
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -50,12 +51,17 @@ layout: layout/rx_core.tcl
 	    layout/rx_core.tcl < /dev/null >> build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }; \
 	done
 
-# the core's netlist for simulation: Magic's extraction through signoff, with each device's fingers merged
-extract: build/extracted/rx_core_merged.spice
+# the core's netlist for simulation: Magic's extraction through signoff, with each device's fingers merged, and
+# one line a finger for the extraction check; both take the source junction of a device whose drain and source
+# are one net from its drawn diffusion
+extract: build/extracted/rx_core_merged.spice build/extracted/rx_core_fingers.spice
 
 build/extracted/rx_core_merged.spice: layout netlist scripts/merge_fingers.tcl
 	$(SIGNOFF) extract layout/extract.toml rx_core
 	tclsh scripts/merge_fingers.tcl build/extracted/rx_core.spice $@
+
+build/extracted/rx_core_fingers.spice: build/extracted/rx_core_merged.spice
+	tclsh scripts/merge_fingers.tcl -fingers build/extracted/rx_core.spice $@
 
 # the layout picture in doc/, committed with its generator; Magic plots with its display styles, which it loads
 # only with a display, so this runs under xvfb-run (Debian's xvfb)
@@ -151,6 +157,19 @@ CROSSED_BENCHES := frontend startup bias loops offset overload
 crossed: build
 	$(SIGNOFF) sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
 	  --out build/crossed
+
+# the core bench on the per-finger and the merged netlist at tt and ss_cold, two runs at a time, and vint - vrst
+# of each side by side; the merged netlist must stay within 0.2 dB of the per-finger one at every amplitude
+EXTRACT_CHECK := build/extract_check
+
+extract-check: build scripts/extract_table.tcl
+	rm -rf $(EXTRACT_CHECK) && mkdir -p $(EXTRACT_CHECK)
+	printf '%s\n' fingers:tt merged:tt fingers:ss_cold merged:ss_cold | xargs -P 2 -I RUN sh -c 'run=RUN; \
+	  $(SIGNOFF) sim benches/extract_check.toml core --corner $${run#*:} --samples 0 -D netlist=rx_core_$${run%%:*} \
+	    --out $(EXTRACT_CHECK)/$${run%%:*}_$${run#*:} > $(EXTRACT_CHECK)/$${run%%:*}_$${run#*:}.log 2>&1 \
+	  || { tail -20 $(EXTRACT_CHECK)/$${run%%:*}_$${run#*:}.log; exit 1; }'
+	tclsh scripts/extract_table.tcl $(EXTRACT_CHECK) tt ss_cold > $(EXTRACT_CHECK)/table.txt; \
+	  status=$$?; cat $(EXTRACT_CHECK)/table.txt; exit $$status
 
 clean:
 	rm -rf build
