@@ -91,7 +91,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         set fingers [read_run $directory fingers $corner]
         set merged [read_run $directory merged $corner]
         lappend rows {*}[rows $fingers $merged $corner]
-        foreach name {vint30_mv error_db} {
+        foreach name {vint30_mv zero_mv error_db} {
             lappend summaries [list $corner $name [figure $fingers $name $corner per-finger] \
                 [figure $merged $name $corner merged]]
         }
