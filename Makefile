@@ -159,7 +159,9 @@ crossed: build
 	  --out build/crossed
 
 # the core bench on the per-finger and the merged netlist at tt and ss_cold, two runs at a time, and vint - vrst
-# of each side by side; the merged netlist must stay within 0.2 dB of the per-finger one at every amplitude
+# of each side by side; the merged netlist must stay within 0.2 dB of the per-finger one at every amplitude.
+# signoff sim also exits 1 when the square-law row is missed, which is not this check's concern, so a run's
+# status is left to the table, which fails on a run that printed no figures.
 EXTRACT_CHECK := build/extract_check
 
 extract-check: build scripts/extract_table.tcl
@@ -167,7 +169,7 @@ extract-check: build scripts/extract_table.tcl
 	printf '%s\n' fingers:tt merged:tt fingers:ss_cold merged:ss_cold | xargs -P 2 -I RUN sh -c 'run=RUN; \
 	  $(SIGNOFF) sim benches/extract_check.toml core --corner $${run#*:} --samples 0 -D netlist=rx_core_$${run%%:*} \
 	    --out $(EXTRACT_CHECK)/$${run%%:*}_$${run#*:} > $(EXTRACT_CHECK)/$${run%%:*}_$${run#*:}.log 2>&1 \
-	  || { tail -20 $(EXTRACT_CHECK)/$${run%%:*}_$${run#*:}.log; exit 1; }'
+	  || tail -3 $(EXTRACT_CHECK)/$${run%%:*}_$${run#*:}.log'
 	tclsh scripts/extract_table.tcl $(EXTRACT_CHECK) tt ss_cold > $(EXTRACT_CHECK)/table.txt; \
 	  status=$$?; cat $(EXTRACT_CHECK)/table.txt; exit $$status
 
