@@ -978,3 +978,249 @@ comparator_decision). Every row is met.
 
 The offset rows need mismatch samples and are left out of this run, which takes the nominal offset (0.04 mV at
 every crossing).
+
+Extraction check
+----------------
+
+The core is signed off on ``build/extracted/rx_core_merged.spice``, Magic's extraction with the fingers of each
+device merged into one device of the schematic's w and ng. ``make extract-check`` runs the core bench on that
+netlist and on a per-finger one (``build/extracted/rx_core_fingers.spice``) at tt and ss_cold, two runs at a time,
+and writes vint - vrst of both at every amplitude, with their difference in dB, to
+``build/extract_check/table.txt``. The configuration is ``benches/extract_check.toml``, which CI does not read.
+The target fails when the two netlists are more than 0.2 dB apart at any amplitude or a run printed no figures.
+Both netlists come from Magic's ``build/extracted/rx_core.spice`` through ``scripts/merge_fingers.tcl``.
+
+The per-finger netlist keeps every finger on its own line with its own nets, orientation, areas and perimeters,
+and writes it as its share of its device: w and ng of the whole device, m = 1/ng, and areas and perimeters times
+ng. The kit's model evaluates that as the device split ng ways, so the check still sees a finger that joins the
+wrong device, a swapped finger whose areas are not turned round, or a junction that the merge loses.
+
+Per-finger netlists carried each device's gate fringe once a finger
+   Magic's per-finger netlist read 2.1 dB below the merged one at every amplitude, which the Drawn core section
+   left open. The kit's model card divides the outer gate fringe by the finger count (cfrw = 2e-16/ng F per um of
+   finger width on nmos, 1e-16/ng on pmos), and PSP multiplies a finger's fringe by ng, so a device gets 0.2 fF
+   (nmos) or 0.1 fF (pmos) per um of finger width on each side whatever its finger count. Magic writes every
+   finger as a device of ng = 1, so each finger carries the fringe the kit gives a whole device, and every device
+   of the core carries ng times the kit's fringe. Summed over the merged netlist that is about 190 fF more in
+   the per-finger netlist, among them 14.4 fF on each of the squarer's upper gates (gbp, gbn), 10.8 fF on each
+   tail (xp, xn), 18.2 fF on o and 8.1 fF on vint. The fringe is a fixed capacitance, so it leaves the operating
+   point alone and loads the squarer's 3.7 GHz nodes and the integration nodes.
+
+   The fringe bench shows it on one of the squarer's 20/0.3 um, 10-finger devices (``signoff sim
+   benches/extract_check.toml fringe --corner tt --samples 0`` at af504ab): the same 748.89 uA each way, a gate
+   capacitance at 3.7 GHz of 45.29 fF as one device and 52.45 fF as ten single fingers, and a gate-drain
+   capacitance of 18.71 and 22.38 fF. The difference is about nine fingers' 0.4 fF a side. Written as ten shares the
+   fingers give 45.29 and 18.71 fF, the device's own figures. The earlier comparison of a 24-finger device with 24
+   single fingers (Drawn core) looked at the current and the small-signal drain response, which a fixed gate
+   capacitance of a few fF hardly moves, so it could not see this.
+
+   The layout is drawn by the kit's device generators with the schematic's w and ng, LVS matches them device for
+   device, and the kit models such a device as one instance with that ng. The merged netlist therefore describes
+   the layout as the kit models it, and Magic's per-finger netlist overstates the fringe of every multi-finger
+   device. The merged netlist stays the one signed off. The per-finger netlist of the check is Magic's with each
+   finger written as its share, and on the core bench it reads the same as the merged netlist to the last digit
+   printed (table below).
+
+Devices whose drain and source are one net took their net's Metal1 as source junction
+   The dummy switches that take back the switches' charge on vint (M46) and on gl and gr (M29, M28) have drain
+   and source on one net, and Magic wrote that net's whole Metal1 as their source junction: 6.66, 6.58 and 4.38 um2 with 76.5, 70.0
+   and 48.0 um of perimeter, where each end of the finger has w x 0.34 um (0.272 and 0.17 um2) drawn. That is
+   about 8, 8 and 5.5 fF of nonlinear junction that does not exist, unequal between the held gates.
+   ``scripts/merge_fingers.tcl`` now gives such a finger the end diffusion that the kit's model gives a single
+   finger, w times z1 = 0.34 um and a perimeter of 2 (w + 0.34 um), before it merges or writes shares. For all
+   three it equals what Magic reads for the same finger's drain (0.272 um2 and 2.28 um for M46, 0.17 um2 and 1.68
+   um for M29 and M28). A device of more than one finger with drain and source on one net stops the script,
+   because its share of the net's diffusion would need the drawn geometry.
+
+The check at 3679021 (``make extract-check``, 25 min: each per-finger run about 20 min and each merged run 3.5
+min) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Echo (mV)
+     - Per-finger (mV)
+     - Merged (mV)
+     - Difference (dB)
+   * - tt
+     - 3.00
+     - 4.21
+     - 4.21
+     - 0.000
+   * - tt
+     - 3.78
+     - 6.49
+     - 6.49
+     - 0.000
+   * - tt
+     - 4.75
+     - 10.15
+     - 10.15
+     - 0.000
+   * - tt
+     - 5.99
+     - 15.86
+     - 15.86
+     - 0.000
+   * - tt
+     - 7.54
+     - 24.88
+     - 24.88
+     - 0.000
+   * - tt
+     - 9.49
+     - 39.08
+     - 39.08
+     - 0.000
+   * - tt
+     - 11.94
+     - 61.06
+     - 61.06
+     - 0.000
+   * - tt
+     - 15.04
+     - 95.54
+     - 95.54
+     - 0.000
+   * - tt
+     - 18.93
+     - 149.59
+     - 149.59
+     - 0.000
+   * - tt
+     - 23.83
+     - 236.79
+     - 236.79
+     - 0.000
+   * - tt
+     - 30.00
+     - 371.18
+     - 371.18
+     - 0.000
+   * - ss_cold
+     - 3.00
+     - 4.77
+     - 4.77
+     - 0.000
+   * - ss_cold
+     - 3.78
+     - 7.16
+     - 7.16
+     - 0.000
+   * - ss_cold
+     - 4.75
+     - 10.94
+     - 10.94
+     - 0.000
+   * - ss_cold
+     - 5.99
+     - 16.90
+     - 16.90
+     - 0.000
+   * - ss_cold
+     - 7.54
+     - 26.22
+     - 26.22
+     - 0.000
+   * - ss_cold
+     - 9.49
+     - 40.82
+     - 40.82
+     - 0.000
+   * - ss_cold
+     - 11.94
+     - 62.80
+     - 62.80
+     - 0.000
+   * - ss_cold
+     - 15.04
+     - 92.06
+     - 92.06
+     - 0.000
+   * - ss_cold
+     - 18.93
+     - 130.77
+     - 130.77
+     - 0.000
+   * - ss_cold
+     - 23.83
+     - 245.69
+     - 245.69
+     - 0.000
+   * - ss_cold
+     - 30.00
+     - 387.29
+     - 387.29
+     - 0.000
+
+The runs before the change used the netlists of 3cfe990: Magic's per-finger netlist as it wrote it, and the merge
+of that commit, which kept the tied devices' Metal1 junctions (``signoff sim benches/extract_check.toml core
+--corner CORNER --samples 0 -D netlist=NAME`` on copies of both, with the configuration of af504ab). The runs
+after are those of the check above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core bench
+     - Per-finger, before
+     - Merged, before
+     - Per-finger, after
+     - Merged, after
+   * - vint30 at tt (mV)
+     - 282.23
+     - 361.65
+     - 371.18
+     - 371.18
+   * - vint30 at ss_cold (mV)
+     - 296.77
+     - 377.91
+     - 387.29
+     - 387.29
+   * - square-law error at tt (dB)
+     - 0.341
+     - 0.294
+     - 0.313
+     - 0.313
+   * - square-law error at ss_cold (dB)
+     - 1.438
+     - 1.571
+     - 1.528
+     - 1.528
+
+Before, the two netlists were 2.15 to 2.27 dB apart from 9.5 to 30 mV at tt, and 1.94 to 3.47 dB at ss_cold,
+where the dip described below falls at a different amplitude on each. They were further apart at the smallest
+echoes (3.9 dB at 3 mV at tt), where the zero frame (-0.40 against +0.23 mV at tt) weighs on vint - vrst. The tied
+junctions alone moved the merged netlist by +0.23 dB at 30 mV at tt and +0.21 dB at ss_cold, and the square-law
+error at ss_cold from 1.571 to 1.528 dB. The core bench still misses its 1.5 dB row at ss_cold. Its worst point is
+the 18.9 mV echo at -1.53 dB (vint - vrst = 130.8 mV), the dip that the design review (finding D12) traces to the
+comparator's input device MA1 turning off on vint, while the 30 mV point is at -0.07 dB.
+
+The signed-off netlist with the tied junctions mended gives the following at 3679021 (``signoff sim
+signoff/rx_core.toml core --corner ss_cold --samples 0`` and ``signoff sim signoff/radar_rx.toml detect --corner
+ss_hot --samples 0``, extracted core, schematic LNA and bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figure
+     - Value
+   * - core, ss_cold
+     - square-law error (worst point)
+     - 1.528 dB (-1.53 dB at 18.9 mV)
+   * - core, ss_cold
+     - vint30 and zero frame
+     - 387.29 mV, +0.70 mV
+   * - detect, ss_hot
+     - errors, misses, false fires
+     - 0, 0, 0
+   * - detect, ss_hot
+     - margin_mv
+     - 6.75 mV
+   * - detect, ss_hot
+     - echo_mv (vint - vrst at 10 mV)
+     - 21.75 mV
+   * - detect, ss_hot
+     - silent_mv
+     - +0.58 mV

@@ -3,11 +3,6 @@
 # times slower. Fingers with the same gate, bulk, length and model whose source and drain are the same pair of
 # nets are summed into one device (w, ad, as, pd, ps and ng added); a dummy whose drain, gate and source are
 # one net is dropped, as LVS drops it. Every other line, capacitors and resistors among them, is kept as it is.
-#
-# The kit's model takes ng as the finger count of the whole device: its outer gate fringe (cfrw) is divided by
-# ng, so a finger written as a device of its own carries the fringe of a whole device. -fingers keeps one line a
-# finger for the extraction check and writes each finger as its share of its device (ng and w of the device, m =
-# 1/ng, areas and perimeters times ng), which the kit's model evaluates exactly as that device split ng ways.
 
 proc value {text} {
     if {![regexp {^([-+0-9.eE]+)([a-zA-Z]*)$} $text -> number suffix]} {
@@ -170,7 +165,10 @@ proc merge {lines} {
     return [linsert $kept $at {*}$merged]
 }
 
-# every finger kept in its place, as its share of the device that its key gathers; shorted dummies stay as they are
+# One line a finger for the extraction check (-fingers). The kit's model divides a device's outer gate fringe
+# (cfrw) by ng, so a finger written as a device of its own would carry a whole device's fringe. Each finger is
+# therefore written as its share of the device that its key gathers (w and ng of the device, m = 1/ng, areas and
+# perimeters times ng), which the model evaluates as that device split ng ways. Shorted dummies stay as they are.
 proc shares {lines} {
     set lines [join_continued $lines]
     set counts [dict create]
