@@ -1011,8 +1011,8 @@ Per-finger netlists carried each device's gate fringe once a finger
    capacitance at 3.7 GHz of 45.29 fF as one device and 52.45 fF as ten single fingers, and a gate-drain
    capacitance of 18.71 and 22.38 fF. The difference is about nine fingers' 0.4 fF a side. Written as ten shares the
    fingers give 45.29 and 18.71 fF, the device's own figures. The earlier comparison of a 24-finger device with 24
-   single fingers (Drawn core) looked at the current and the small-signal drain response, which a fixed gate
-   capacitance of a few fF hardly moves, so it could not see this.
+   single fingers (Drawn core) reported agreement in DC and at 3.7 GHz small-signal. The fringe leaves the current
+   alone and shows in the gate and drain capacitances, as here.
 
    The layout is drawn by the kit's device generators with the schematic's w and ng, LVS matches them device for
    device, and the kit models such a device as one instance with that ng. The merged netlist therefore describes
