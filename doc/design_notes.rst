@@ -264,7 +264,7 @@ Pedestal against switch skew (make skew-sweep)
    delays no longer set it.
 
 Headroom of the stacked devices (make headroom)
-   |Vds| - |Vdsat| in mV from PSP's vds and vdss at two operating points of benches/headroom_integrator.sp: the auto-zero state,
+   ``|Vds| - |Vdsat|`` in mV from PSP's vds and vdss at two operating points of benches/headroom_integrator.sp: the auto-zero state,
    where the loop holds o at the level every window starts from (left five columns), and o forced 0.4 V above vrst
    with the gates held at their auto-zeroed voltages (right five; above the 30 mV output at every corner but
    ff_cold). A negative figure is a device out of saturation by PSP's vdss. The figures are for the merged
@@ -298,16 +298,16 @@ Headroom of the stacked devices (make headroom)
    table gives, from the same runs, the range of vrst in which each group would just stay saturated (zero
    margin) and the two cascode windows (the mirror's Vgs less both saturation voltages), in mV:
 
-   ==============================================  =====  =====  =====  =====  =====
-   limit                                              tt   ss_c   ss_h   ff_c   ff_h
-   ==============================================  =====  =====  =====  =====  =====
-   vrst as it is                                     403    342    394    410    474
-   highest vrst for the tails (vdd - Vsg1 - Vdsat)   499    343    349    649    657
-   highest vrst for M25 with o at vrst + 0.4 V       513    437    365    649    575
-   lowest vrst for M8 and M24                        297    252    334    274    363
-   M3 and M35 window                                  93    187     70     91    -30
-   M6 and M38 window                                 170    273    148    161     32
-   ==============================================  =====  =====  =====  =====  =====
+   ====================================================  =====  =====  =====  =====  =====
+   limit                                                    tt   ss_c   ss_h   ff_c   ff_h
+   ====================================================  =====  =====  =====  =====  =====
+   vrst as it is                                           403    342    394    410    474
+   highest vrst for the tails (vdd - Vsg1 - Vdsat)         499    343    349    649    657
+   highest vrst for M25 with o at vrst + 0.4 V             513    437    365    649    575
+   lowest vrst for M8 and M24                              297    252    334    274    363
+   M3 and M35 window                                        93    187     70     91    -30
+   M6 and M38 window                                       170    273    148    161     32
+   ====================================================  =====  =====  =====  =====  =====
 
    At ss_hot the tail, the input pair, M8 and M24 need 1.064 V of the 1.08 V supply, so no vrst gives each of
    them 50 mV. vrst is set by 10 uA in R1 and sits 45 mV above the tails' limit there. About 0.2 V has to come

@@ -137,7 +137,7 @@ Changes after the plan
      - detect (rows pedestal_budget and drift_budget, silent_mv per sample)
 
 Review of the first chain
-------------------------
+-------------------------
 
 The first chain met every row on schematic, and was then reviewed by running it where it is weak: frames after
 strong echoes, an overload, a supply with ripple, skewed switch phases, the complete noise and the crossed corners.
@@ -262,7 +262,11 @@ D16 concern the rebuilt core and the I/Q pair, and are covered when those are bu
    * - D6
      - Magic's per-finger netlist read 2.1 dB below the merged one on the core bench at tt, with the cause unknown.
      - blocks every extracted figure
-     - EXTRACT_FIX
+     - The cause is the kit's gate fringe: its model card divides the outer fringe by ng and PSP multiplies it
+       back, so each device carries one device's fringe whatever its finger count, and Magic's netlist, one device
+       a finger, carried it on every finger (about 190 fF over the core). The merged netlist describes the layout
+       as the kit models it and stays the one signed off. The check's per-finger netlist writes each finger as its
+       share of its device (m = 1/ng), and agrees with the merged one to 0.000 dB at every amplitude.
      - make extract-check (tt and ss_cold), recorded in the design notes
    * - D10
      - The decision time came from dout, which holds the last decision, so a missed frame made it negative and a
