@@ -98,9 +98,49 @@ proc chain::frames {table vdd count {lead 0.5e-9}} {
         lappend frames [dict create \
             over_threshold [expr {$vint - [at $table vth $read]}] \
             over_reset [expr {$vint - [at $table vrst $read]}] \
-            hit $hit]
+            hit $hit strobe $strobe capture $capture]
     }
     return $frames
+}
+
+# decision times, strobe at the switch to dout, of the frames that fired and whose dout rose after their own
+# strobe; dout holds the last decision, so a frame that fired after one that fired has no edge of its own
+proc chain::decision_times {frames table vdd} {
+    set half [expr {$vdd / 2}]
+    set strobes [rising $table strobe_sw $half]
+    set rises [rising $table dout $half]
+    set times {}
+    set index 0
+    foreach frame $frames {
+        set first [expr {[dict get $frame strobe] - 1e-9}]
+        set capture [dict get $frame capture]
+        set strobe {}
+        foreach edge $strobes {
+            if {$edge >= $first && $edge <= $capture} {
+                set strobe $edge
+                break
+            }
+        }
+        if {$strobe eq {}} {
+            error "frame $index has no strobe at the switch"
+        }
+        if {[dict get $frame hit]} {
+            set rise {}
+            foreach edge $rises {
+                if {$edge > $strobe && $edge <= $capture} {
+                    set rise $edge
+                    break
+                }
+            }
+            if {$rise ne {}} {
+                lappend times [expr {$rise - $strobe}]
+            } elseif {[at $table dout $strobe] < $half} {
+                error "frame $index fired but dout never rose"
+            }
+        }
+        incr index
+    }
+    return $times
 }
 
 # detection: pulses is a list of 1 (echo in the gate) or 0 (silent), one a frame

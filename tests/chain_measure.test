@@ -198,4 +198,92 @@ test furthest-garbled {a value that is no number fails} -body {
     chain::furthest {0.001 x2}
 } -returnCodes error -result {'x2' is not a number}
 
+# decision time
+
+# a table of strobe_sw and dout with 0.1 ns edges: strobes are rising times (high for 4 ns), douts are the times
+# at which dout starts to change, to the level given
+proc decision_table {strobes douts} {
+    set corners {0.0}
+    foreach edge $strobes {
+        lappend corners $edge [expr {$edge + 0.1e-9}] [expr {$edge + 4e-9}] [expr {$edge + 4.1e-9}]
+    }
+    foreach {edge level} $douts {
+        lappend corners $edge [expr {$edge + 0.1e-9}]
+    }
+    lappend corners 100e-9
+    set table [dict create time {} strobe_sw {} dout {}]
+    foreach time [lsort -real -unique $corners] {
+        set strobe 0.0
+        foreach edge $strobes {
+            if {$time >= $edge + 0.1e-9 && $time <= $edge + 4e-9} {
+                set strobe 1.2
+            }
+        }
+        set dout 0.0
+        foreach {edge level} $douts {
+            if {$time >= $edge + 0.1e-9} {
+                set dout $level
+            }
+        }
+        dict lappend table time $time
+        dict lappend table strobe_sw $strobe
+        dict lappend table dout $dout
+    }
+    return $table
+}
+
+proc decision_frames {hits} {
+    set frames {}
+    foreach hit $hits start {10e-9 30e-9 50e-9 70e-9} {
+        lappend frames [dict create hit $hit strobe [expr {$start - 0.05e-9}] capture [expr {$start + 4e-9}]]
+    }
+    return $frames
+}
+
+test decision-known {strobe at the switch to dout, each crossing at half the supply} -body {
+    set table [decision_table {10e-9 30e-9 50e-9 70e-9} {10.4e-9 1.2}]
+    lmap time [chain::decision_times [decision_frames {1 1 1 1}] $table 1.2] {format %.1f [expr {1e12 * $time}]}
+} -result 400.0
+
+test decision-missed {a frame that missed gives no time, and dout rising again after it does} -body {
+    set table [decision_table {10e-9 30e-9 50e-9 70e-9} {10.4e-9 1.2 30.2e-9 0.0 50.7e-9 1.2}]
+    lmap time [chain::decision_times [decision_frames {1 0 1 1}] $table 1.2] {format %.1f [expr {1e12 * $time}]}
+} -result {400.0 700.0}
+
+test decision-largest-both-orders {the figure is the largest time, whichever frame has it} -body {
+    set forward [decision_table {10e-9 30e-9 50e-9 70e-9} {10.4e-9 1.2 30.2e-9 0.0 50.7e-9 1.2}]
+    set backward [decision_table {10e-9 30e-9 50e-9 70e-9} {10.7e-9 1.2 30.2e-9 0.0 50.4e-9 1.2}]
+    list [format %.1f [expr {1e12 * [tcl::mathfunc::max {*}[chain::decision_times [decision_frames {1 0 1 1}] $forward 1.2]]}]] \
+        [format %.1f [expr {1e12 * [tcl::mathfunc::max {*}[chain::decision_times [decision_frames {1 0 1 1}] $backward 1.2]]}]]
+} -result {700.0 700.0}
+
+test decision-none-fired {no frame fired: no times, and no error} -body {
+    set table [decision_table {10e-9 30e-9 50e-9 70e-9} {}]
+    chain::decision_times [decision_frames {0 0 0 0}] $table 1.2
+} -result {}
+
+test decision-fired-no-edge {a frame that fired while dout stayed low fails} -body {
+    set table [decision_table {10e-9 30e-9 50e-9 70e-9} {}]
+    chain::decision_times [decision_frames {0 1 0 0}] $table 1.2
+} -returnCodes error -result {frame 1 fired but dout never rose}
+
+test decision-no-strobe {a frame without a strobe at the switch fails} -body {
+    set table [decision_table {10e-9 30e-9 50e-9} {10.4e-9 1.2}]
+    chain::decision_times [decision_frames {1 1 1 1}] $table 1.2
+} -returnCodes error -result {frame 3 has no strobe at the switch}
+
+test decision-read-known {the decision table reads back, time first} -body {
+    set table [chain::read_table [file join $cases decision.txt] {time strobe_sw dout}]
+    set frames [list [dict create hit 1 strobe 1e-9 capture 5e-9]]
+    format %.1f [expr {1e12 * [lindex [chain::decision_times $frames $table 1.2] 0]}]
+} -result 550.0
+
+test decision-read-no-dout {a decision table without dout fails} -body {
+    chain::read_table [file join $cases decision_no_dout.txt] {time strobe_sw dout}
+} -returnCodes error -result "[file join $cases decision_no_dout.txt] has no column dout"
+
+test decision-read-garbled {a decision table with a garbled field fails} -body {
+    chain::read_table [file join $cases decision_garbled.txt] {time strobe_sw dout}
+} -returnCodes error -match glob -result {*'1.2e' is not a number}
+
 cleanupTests
