@@ -1,13 +1,9 @@
 radar_rx comparator offset, kickback and decision time, at the integrator's own reset level
 
-.param period=8n
-.param vstart=-8m vstop=8m nstrobe=17
-.param mode=0 vtrip=0
-
 vsupply vdd 0 {vdd}
 
 * the core between frames: LNA outputs quiet at their level, auto-zero and reset released, the gate closed, so
-* that the integrator's follower holds vrst and vint is free for the ramp below
+* that the integrator's follower holds vrst and vint is free for the level below
 vlna lna 0 0.85
 rlna_p lna rx_p 200
 rlna_n lna rx_n 200
@@ -18,18 +14,27 @@ vrst_b rst_b 0 {vdd}
 vgate gate 0 0
 vgate_b gate_b 0 {vdd}
 
-* threshold: vrst plus the offset through 1 kohm
+* threshold: vrst through 1 kohm
 vthreshold threshold vrst 0
 rthreshold threshold vinn 1k
 
-* integrator output: a ramp on top of vrst through 5 kohm into vint and its integrating capacitor
-vramp ramp vrst pwl(0 {(1-mode)*vstart} {nstrobe*period} {(1-mode)*vstop})
-vstep signal ramp pwl(0 {mode*(vtrip-20m)} 13n {mode*(vtrip-20m)} 13.1n {mode*(vtrip+1m)})
+* integrator output: vrst plus the level under trial, through 5 kohm into vint and its integrating capacitor; the
+* control loop below sets the level between strobes
+vlevel signal vrst dc 0
 rintegrator signal vinp 5k
 
-* strobe, high for 4 ns
-vclock clock_drive 0 pulse(0 {vdd} {period/2} 80p 80p {4n-80p} {period})
+* a strobe every 16 ns, high for 4 ns from 4 ns on; the level changes as each strobe ends and has 12 ns to settle,
+* except before the timed strobe 12, where it changes 1 ns after strobe 11 ends
+vclock clock_drive 0 pulse(0 {vdd} 4n 80p 80p {4n-80p} 16n)
 rclock clock_drive clk 200
+
+* time-step pilot: a 7.4 GHz tone across 1 pF that nothing else sees, on from 179.5 to 183.5 ns, holds the step
+* near 5 ps through the decision of strobe 12 (at 180 ns), which is timed; its window is a source of its own, not a
+* function of time, because the operating point ends in a transient whose time would switch it on
+vpilot_window pilot_window 0 pwl(0 0 179n 0 179.5n 1 183.5n 1 184n 0)
+bpilot pilot 0 v = v(pilot_window)*cos(4.6496e10*time)
+rpilot pilot pilot_load 1
+cpilot pilot_load 0 1p
 
 xcore rx_p rx_n rx_p rx_n az az_b rst rst_b gate gate_b clk vinn vinp vrst dout dout_b ib_sq ib_int ib_cmp vdd 0 rx_core
 xbias ib_lna ib_sq ib_int ib_cmp vdd 0 bias
@@ -40,57 +45,77 @@ cdout dout 0 5f
 cdout_b dout_b 0 5f
 
 .control
-* coarse ramp, 1 mV per strobe; the ramps need no finer step than 50 ps (the regeneration sets its own), the
-* decision below is timed on 5 ps
-tran 50p 140n
+* strobes 1 to 10 bisect the trip point between -8 and +8 mV to 16 mV / 2^10 = 0.016 mV, strobe 11 sits 20 mV
+* below it and strobe 12 1 mV above it; one transient, stopped as each strobe ends to read dout and set the
+* next level, because each operating point of the core takes 4 s (it ends in ngspice's transient op)
+stop when time = 7.9n
+stop when time = 23.9n
+stop when time = 39.9n
+stop when time = 55.9n
+stop when time = 71.9n
+stop when time = 87.9n
+stop when time = 103.9n
+stop when time = 119.9n
+stop when time = 135.9n
+stop when time = 151.9n
+stop when time = 169.05n
+
+tran 50p 185n
 let vcm_mv = v(vrst)[0] * 1000
 echo "vcm_mv = $&vcm_mv"
 let half = v(vdd)[0] / 2
 set half = $&half
-meas tran tflip when v(dout)=$half rise=1 td=8n
-let tstrobe = 4n + 8n * floor((tflip - 4n) / 8n)
-let ramp_level = v(ramp) - v(vrst)
-meas tran coarse find ramp_level at=$&tstrobe
-let start = coarse - 1.5m
-let stop = coarse + 0.5m
-set start = $&start
-set stop = $&stop
 
-* fine ramp, 0.1 mV per strobe, rising through the coarse trip point
-alterparam vstart=$start
-alterparam vstop=$stop
-alterparam nstrobe=20
-reset
-tran 50p 172n
-meas tran tflip when v(dout)=$half rise=1 td=8n
-let tstrobe = 4n + 8n * floor((tflip - 4n) / 8n)
-let tend = tstrobe + 4n
-let ramp_level = v(ramp) - v(vrst)
-meas tran fine find ramp_level at=$&tstrobe
-let trip = fine - 0.05m
-set trip = $&trip
-let offset = trip * 1000
-echo "offset_mv = $&offset"
+let low = -8m
+let high = 8m
+let middle = 0
+let fired_strobe = -1
+let strobe = 0
+while strobe < 10
+  let last = length(v(dout)) - 1
+  if v(dout)[last] > half
+    let high = middle
+    let fired_strobe = strobe
+  else
+    let low = middle
+  end
+  let middle = (low + high) / 2
+  let strobe = strobe + 1
+  if strobe < 10
+    alter vlevel dc = $&middle
+  else
+    let below = middle - 20m
+    alter vlevel dc = $&below
+  end
+  resume
+end
+let above = middle + 1m
+alter vlevel dc = $&above
+resume
 
-* kickback on either input during the deciding strobe
-meas tran vinn_high max v(vinn) from=$&tstrobe to=$&tend
-meas tran vinn_low min v(vinn) from=$&tstrobe to=$&tend
-meas tran vinp_high max v(vinp) from=$&tstrobe to=$&tend
-meas tran vinp_low min v(vinp) from=$&tstrobe to=$&tend
+* a trip point at either end of the range was never bracketed, and gives no offset figure
+if low > -8m
+  if high < 8m
+    let offset = middle * 1000
+    echo "offset_mv = $&offset"
+  end
+end
+
+* kickback on either input during the lowest strobe that fired
+let from = 4n + 16n * fired_strobe
+let to = from + 3.9n
+meas tran vinn_high max v(vinn) from=$&from to=$&to
+meas tran vinn_low min v(vinn) from=$&from to=$&to
+meas tran vinp_high max v(vinp) from=$&from to=$&to
+meas tran vinp_low min v(vinp) from=$&from to=$&to
 let kick = max(vinn_high - vinn_low, vinp_high - vinp_low) * 1000
 echo "kick_mv = $&kick"
 
-* one strobe 20 mV below the trip point, then one 1 mV above it
-alterparam mode=1
-alterparam vtrip=$trip
-alterparam period=16n
-reset
-tran 5p 44n
-meas tran tclock when v(clk)=$half rise=2
-meas tran tdecide when v(dout)=$half rise=1 td=16n
+* decision at 1 mV overdrive, after a low decision 20 mV below the trip point and a step that settles for 11 ns
+meas tran tclock when v(clk)=$half rise=12
+meas tran tdecide when v(dout)=$half rise=1 td=179n
 let decision = (tdecide - tclock) * 1e12
 echo "decision_ps = $&decision"
-
 .endc
 
 .end
