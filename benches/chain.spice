@@ -9,19 +9,22 @@ vscale scale 0 dc 1
 vac rf_source rf_emf dc 0 ac 1
 rsource rf_source rf_in 50
 
+.csparam carrier_hz={carrier_hz}
+
 xchannel rf_in vth vrst clk clk_buf az rst gate strobe dout vdd 0 rx_channel
 
 .control
 save v(rf_in) v(vdd) v(strobe) v(hit_valid) v(hit) v(xchannel.vint) v(vth) v(vrst) v(tx) v(dout) v(xchannel.strobe_sw) i(vsupply)
 set vint_node = xchannel.vint
+set strobe_node = xchannel.strobe_sw
 
-* amplitudes are peaks at the LNA input, so the source makes up for the match at 3.7 GHz
-ac lin 1 3.7g 3.7g
+* amplitudes are peaks at the LNA input, so the source makes up for the match at the carrier
+ac lin 1 $&carrier_hz $&carrier_hz
 let scale_value = 1/mag(v(rf_in))
 alter vscale dc = $&scale_value
 
 * the sequencer's XSPICE bridges would make ngspice cut trtol from 7 to 1 for the whole circuit; the pilot
 * holds the accuracy where the echo needs it, so the circuit keeps ngspice's default
 set xtrtol=7
-tran 0.1n $&stop 0 100p
+tran 0.1n $&stop 0 1n
 .endc

@@ -11,14 +11,12 @@ radar_rx core: the drawn core alone, a settling frame, a zero frame, then eleven
 .param delay_code=4 width_code=1
 .csparam stop=618n
 
-* tx of frame k reaches the core 18.76 ns + k * 48 ns into the run
-.param first_tx=18.76n frame=48n echo_delay=10n
-.func echo(k) {exp(-2.7726*((time-first_tx-k*frame-echo_delay)/1.5n)**2)*cos(2.3248e10*(time-first_tx-k*frame-echo_delay))}
-.func step(k) {3m*pwr(10, (k-2)/10)*echo(k)}
+.param echo_delay=10n carrier_hz=3.7g pilot_hz=7.4g
+.func step(k) {3m*pwr(10, (k-2)/10)*echo(k, echo_delay)}
 bdrive drive 0 v = v(scale)*(step(2)+step(3)+step(4)+step(5)+step(6)+step(7)+step(8)+step(9)+step(10)+step(11)+step(12))
-.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.0n)**8)}
-bwindow echo_window 0 v = window(2)+window(3)+window(4)+window(5)+window(6)+window(7)+window(8)+window(9)
-+ +window(10)+window(11)+window(12)
+bwindow echo_window 0 v = window(2, echo_delay)+window(3, echo_delay)+window(4, echo_delay)+window(5, echo_delay)
++ +window(6, echo_delay)+window(7, echo_delay)+window(8, echo_delay)+window(9, echo_delay)
++ +window(10, echo_delay)+window(11, echo_delay)+window(12, echo_delay)
 
 .include circuits/rx_channel.spice
 .include benches/sequencing.spice
@@ -46,8 +44,9 @@ xcore rx_p rx_n rx_p rx_n az_sw az_sw_b rst_sw rst_sw_b gate_sw gate_sw_b strobe
 + ib_sq ib_int ib_cmp vdd 0 rx_core
 
 .control
-save v(rx_p) v(rx_n) v(strobe) v(hit_valid) v(hit) v(vint) v(vth) v(vrst) v(tx) v(dout) i(vsupply)
+save v(rx_p) v(rx_n) v(strobe) v(hit_valid) v(hit) v(vint) v(vth) v(vrst) v(tx) v(dout) v(strobe_sw) i(vsupply)
 set vint_node = vint
+set strobe_node = strobe_sw
 
 * 5.89 times the amplitude across the squarer's ports at 3.7 GHz
 ac lin 1 3.7g 3.7g
@@ -56,7 +55,7 @@ alter vscale dc = $&scale_value
 
 * as in the chain benches: ngspice's default trtol, the pilot holding the step through each echo
 set xtrtol=7
-tran 0.1n $&stop 0 100p
+tran 0.1n $&stop 0 1n
 .endc
 
 .include benches/chain_table.spice

@@ -1,7 +1,7 @@
-* Frame fixture of the chain and core benches: supply, clock, sequencer, gate codes, threshold and the time-step
-* pilot. The deck defines delay_code, width_code, ripple_pp, ripple_hz and on node echo_window a level that is 1
-* within about 1.7 ns of each echo's centre and 0 beyond 2.4 ns; the block under test drives vrst and reads az,
-* rst, gate and strobe, and its decision goes to dout.
+* Frame fixture of the chain and core benches: supply, clock, sequencer, gate codes, threshold, the echo and the
+* time-step pilot. The deck defines delay_code, width_code, ripple_pp, ripple_hz, the echoes' carrier_hz and the
+* pilot's pilot_hz, and on node echo_window the sum of window() over its echoes; the block under test drives vrst
+* and reads az, rst, gate and strobe, and its decision goes to dout.
 
 .include rtl/rx_sequencer_cosim.spice
 
@@ -25,12 +25,22 @@ vwidth2 width2 0 {vdd*floor(width_code/4)}
 vwidth1 width1 0 {vdd*(floor(width_code/2) - 2*floor(width_code/4))}
 vwidth0 width0 0 {vdd*(width_code - 2*floor(width_code/2))}
 
-* time-step pilot: a 7.4 GHz tone, twice the carrier, switched on by echo_window, across 1 pF that nothing else
-* sees; its truncation error holds the time step near 5 ps through each echo, where the gear method would
-* otherwise damp the 3.7 GHz burst, and lets the step grow between echoes
-bpilot pilot 0 v = v(echo_window)*cos(4.6496e10*time)
+* tx of frame k reaches the channel 18.76 ns + k * 48 ns into the run; an echo is a 1.5 ns (FWHM) burst centred
+* delay after tx, and its window is 1 within about 1.3 ns of the centre and 0 beyond 1.9 ns
+.param first_tx=18.76n frame=48n
+.func echo(k, delay) {exp(-2.7726*((time-first_tx-k*frame-delay)/1.5n)**2)*cos(2*pi*carrier_hz*(time-first_tx-k*frame-delay))}
+.func window(k, delay) {exp(-((time-first_tx-k*frame-delay)/1.6n)**8)}
+
+* time-step pilot: a tone at pilot_hz, switched on by echo_window, across 1 pF that nothing else sees; its
+* truncation error holds the time step near 5 ps through each echo, where the gear method would otherwise damp
+* the burst, and lets the step grow between echoes
+bpilot pilot 0 v = v(echo_window)*cos(2*pi*pilot_hz*time)
 rpilot pilot pilot_load 1
 cpilot pilot_load 0 1p
+
+* a pilot below twice the carrier would let the gear method damp the echo (1% low for a 4.8 GHz echo under a
+* 7.4 GHz pilot), so this line's value turns into nan and stops the run where pilot_hz < 2 * carrier_hz
+rpilot_check pilot_check 0 {1 + 0*sqrt(pilot_hz - 2*carrier_hz)}
 
 * threshold one fixed offset above the reset level
 vthreshold vth_source vrst 15m

@@ -5,14 +5,12 @@ radar_rx squarelaw: a settling frame, a zero frame, then eleven echoes 2 dB apar
 .param delay_code=4 width_code=1
 .csparam stop=618n
 
-* tx of frame k reaches the channel 18.76 ns + k * 48 ns into the run
-.param first_tx=18.76n frame=48n echo_delay=10n
-.func echo(k) {exp(-2.7726*((time-first_tx-k*frame-echo_delay)/1.5n)**2)*cos(2.3248e10*(time-first_tx-k*frame-echo_delay))}
-.func step(k) {3m*pwr(10, (k-2)/10)*echo(k)}
+.param echo_delay=10n carrier_hz=3.7g pilot_hz=7.4g
+.func step(k) {3m*pwr(10, (k-2)/10)*echo(k, echo_delay)}
 brf rf_emf 0 v = v(scale)*(step(2)+step(3)+step(4)+step(5)+step(6)+step(7)+step(8)+step(9)+step(10)+step(11)+step(12))
-.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.0n)**8)}
-bwindow echo_window 0 v = window(2)+window(3)+window(4)+window(5)+window(6)+window(7)+window(8)+window(9)
-+ +window(10)+window(11)+window(12)
+bwindow echo_window 0 v = window(2, echo_delay)+window(3, echo_delay)+window(4, echo_delay)+window(5, echo_delay)
++ +window(6, echo_delay)+window(7, echo_delay)+window(8, echo_delay)+window(9, echo_delay)
++ +window(10, echo_delay)+window(11, echo_delay)+window(12, echo_delay)
 
 .include benches/chain.spice
 .include benches/chain_table.spice

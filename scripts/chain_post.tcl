@@ -23,6 +23,15 @@ switch -- $bench {
         dict for {name value} [chain::detect $frames $pulses] {
             figure $name $value
         }
+
+        # the decision figure comes from fired frames alone, and a run in which none fired has none
+        set decisions [chain::read_table [file join $folder decision.txt] {time strobe_sw dout}]
+        set times [chain::decision_times $frames $decisions $vdd]
+        if {[llength $times]} {
+            figure strobe_to_dout_ps [expr {1e12 * [tcl::mathfunc::max {*}$times]}]
+        } else {
+            puts "no frame fired with a rising dout, so strobe_to_dout_ps is not given"
+        }
     }
     overload {
         # a quiet frame, the 100 mV echo, then the 10 mV echo and the silent frame that are judged
