@@ -34,12 +34,12 @@ switch -- $bench {
         }
     }
     overload {
-        # a quiet frame, the 100 mV echo, then the 10 mV echo and the silent frame that are judged
-        set frames [chain::frames $table $vdd 4]
-        dict for {name value} [chain::detect [lrange $frames 2 3] {1 0}] {
+        # the 100 mV echo, then the 10 mV echo and the silent frame that are judged
+        set frames [chain::frames $table $vdd 3]
+        dict for {name value} [chain::detect [lrange $frames 1 2] {1 0}] {
             figure $name $value
         }
-        figure overload_mv [expr {1e3 * [dict get [lindex $frames 1] over_reset]}]
+        figure overload_mv [expr {1e3 * [dict get [lindex $frames 0] over_reset]}]
     }
     squarelaw {
         set amplitudes [chain::square_law_amplitudes]
