@@ -978,3 +978,187 @@ comparator_decision). Every row is met.
 
 The offset rows need mismatch samples and are left out of this run, which takes the nominal offset (0.04 mV at
 every crossing).
+
+CI time
+-------
+
+CI runs every bench of signoff/radar_rx.toml at the five corners and the core bench of signoff/rx_core.toml at its
+three, and detect and offset also over their fixed-seed mismatch samples. It must finish in 120 minutes on two
+cores, 240 CPU-minutes, and the benches that exist now must take no more than 150 of them, so that the model bench
+and its planted fault fit beside them. A clean-clone run at fe2ca61 took 303 CPU-minutes, most of it in detect (21
+runs) and offset (35 runs). Every figure below is from ``signoff sim`` on the merged extracted core that
+``make build`` gives at these commits, one bench at one corner per call with ``--samples 0`` unless a note says
+otherwise. "Before" is commit 3cfe990 and "after" is 39412bd (offset b9241a1). Up to three runs went side by side
+on a shared machine, so the times carry about 10% of noise.
+
+Where a chain frame spends its time steps
+   We timed one detect run at tt at commit 3cfe990 (``signoff sim signoff/radar_rx.toml detect --corner tt
+   --samples 0``) with a ``wrdata`` of the transient's own time vector added to the table while profiling. The
+   run took 288 s and 34,260 time points: 2,590 in each frame with an echo and 1,730 in each silent frame. The
+   points fall as follows (points per ns of frame time, cycle 0 of a frame at 0 ns, averaged over the silent
+   frames 9 to 14 and the echo frames 1 to 7):
+
+   =====================================================  ============  ===========
+   part of a frame                                        silent frame  echo frame
+   =====================================================  ============  ===========
+   a clock period with nothing else in it                 30            30
+   0 ns, auto-zero and reset released                     88            88
+   8 ns and 12 ns, gate open and gate close               63, 65        (in pilot)
+   18 ns, strobe                                          68            69
+   21 to 22 ns, capture, auto-zero and reset asserted     41, 82        37, 78
+   6 to 11 ns, the pilot's window around the echo         30            211
+   whole frame                                            1,730         2,590
+   =====================================================  ============  ===========
+
+   Within each 1 ns clock period the half holding an edge takes about 25 points and the other half 5 (the
+   100 ps maximum step). A rising edge takes 6 points in the source's 50 ps ramp, whose two corners are
+   breakpoints after which ngspice restarts from a 1 to 2 ps step, then about 17 points over the next 200 ps, while
+   the kit's clock buffer and the sequencer's bridge switch, and then the step doubles up to the cap. So the 48
+   clock edges hold about 1,200 of a silent frame's 1,730 points, the sequencer's events about 290, and the
+   pilot about 860 more in an echo frame (5 ps steps over 5 ns).
+
+   Three changes of the clock were tried on a 114 ns excerpt of the same deck (two echo frames, ngspice run
+   directly on the deck that signoff wrote, counting accepted time points and iterations with ``rusage``): 5,832
+   points and 22,518 iterations as it stands; edges of 150 ps instead of 50 ps, 5,604 points and 22,483 iterations
+   (no faster); a clock without breakpoints (tanh edges of the same rise time from a behavioural source), 5,044
+   points but 26,178 iterations and 19% slower. With the maximum step and pilot window below, a 400 ps falling edge
+   (the sequencer acts on rising edges) took 4,922 points and 21,282 iterations against 4,987 and 20,270. The
+   buffer makes its own edge whatever the source's, so the clock edges stay as they are.
+
+Maximum step and pilot window
+   Two cuts were kept, each checked on its own in detect at tt and ss_cold against the run before it. The
+   transient's maximum step went from 100 ps to 1 ns, which lets the step grow between clock edges (the next
+   edge's breakpoint still bounds it), and the pilot's window went from exp(-(t/2.0 ns)^8) to exp(-(t/1.6 ns)^8)
+   around each echo's centre: the echo's envelope is 12% of its peak at 1.3 ns, where the narrower window is still
+   0.83, and 2% at 1.8 ns.
+
+   =====================================  =======  =========  =========  ======  ==================  =======
+   detect                                 echo_mv  margin_mv  silent_mv  points  silent, echo frame  CPU (s)
+   =====================================  =======  =========  =========  ======  ==================  =======
+   tt, as it was (3cfe990)                38.598   23.595     0.2871     34,260  1,727, 2,586        288
+   tt, shared echo and pilot definitions  38.607   23.603     0.2871     34,287  1,727, 2,589        261
+   tt, and maximum step 1 ns              38.606   23.603     0.2848     30,888  1,504, 2,381        232
+   tt, and pilot window 1.6 ns            38.608   23.604     0.2848     29,589  1,504, 2,219        235
+   ss_cold, as it was                     27.796   12.792     0.5023     32,621  1,618, 2,491        307
+   ss_cold, and maximum step 1 ns         27.791   12.788     0.5057     29,826  1,430, 2,323        251
+   ss_cold, and pilot window 1.6 ns       27.793   12.790     0.5057     28,511  1,430, 2,158        242
+   =====================================  =======  =========  =========  ======  ==================  =======
+
+   Detection errors stayed at 0. Every other chain bench was then run at tt and ss_cold with both cuts, against
+   its run at 3cfe990. The largest moves were 0.34% in an echo output (squarelaw's vint_02_mv at ss_cold, 4.362 to
+   4.347 mV), 0.015 dB in a square-law error (core at ss_cold, 1.571 to 1.556 dB, and squarelaw at ss_cold, 1.269
+   to 1.254 dB), 0.006 mV in a pedestal or memory, 0.025 mV in a margin (ripple at tt, 13.671 to 13.646 mV) and
+   0.01 percentage points in gating's leak, with the same detection errors. The ripple and squarelaw runs at
+   ss_cold took no less CPU time than before (184 and 202 s, 270 and 271 s), within the noise of a shared machine:
+   on a 114 ns cut of the ripple deck at tt, ngspice run directly, the 1 ns step took 4,955 points and 20,489
+   iterations against 5,496 and 21,772 at 100 ps.
+
+Frames that were cut, and one that had to stay
+   Overload now starts with its 100 mV echo in frame 0 instead of after a quiet frame (182 to 134 ns), and power
+   takes its open gate in frame 0 (102 to 54 ns). Neither frame measures a pedestal after a quiet one. At tt and
+   ss_cold, against 3cfe990, overload's echo and margin moved by 0.03 mV, its silent frame by 0.001 mV and
+   overload_mv by 0.2 mV of 602 mV, and power's total_mw by 0.0003 mW. Overload runs 17 to 26% faster and power
+   36%.
+
+   We also dropped the settling frame of squarelaw (and so of core), which would have made frame 0 the zero frame.
+   At tt zero_mv rose from 0.260 to 0.418 mV and the square-law error fell from 0.309 to 0.234 dB, because the
+   first frame after reset does not yet sit where later frames do, and every point of the fit is taken against
+   the zero frame. Both moves are past the limits (0.1 mV and 0.05 dB), so squarelaw, core and gating (whose zero
+   frame would have moved the same way) keep their settling frame.
+
+Offset by bisection
+   The offset bench found the trip point with a coarse ramp of 1 mV a strobe and a fine ramp of 0.1 mV a strobe,
+   two transients of 140 and 172 ns, and timed the decision in a third, 44 ns long, at a 5 ps maximum step. Each of
+   the three starts from an operating point that takes about 4 s: the core's floating nodes with auto-zero
+   released defeat gmin and source stepping every time, and ngspice falls back to its 10 us transient operating
+   point. The bench now runs one transient of 12 strobes, 16 ns apart, and stops it after each strobe (``stop when
+   time = ...``, then ``alter`` of the level source and ``resume`` in the control loop). Strobes 1 to 10 bisect
+   the trip point between -8 and +8 mV to 0.016 mV, strobe 11 sits 20 mV below the result and strobe 12 1 mV above
+   it, and the decision of strobe 12 is timed under a 7.4 GHz pilot switched on from 179.5 to 183.5 ns. Each level
+   settles for 12 ns before its strobe (11 ns before strobe 12, as in the old decision run). The kickback is taken
+   during the lowest strobe that fired.
+
+   The pilot's window is a PWL source, not a function of time in the pilot's own expression. With the latter one
+   mismatch sample (22) failed its operating point, because the 10 us transient operating point ran the
+   behavioural source through 181 ns of its own time and switched the pilot on.
+
+   Over the 30 mismatch samples at tt (``signoff sim signoff/radar_rx.toml offset --corner tt --samples 30``,
+   with ``-j 3`` on the ramps at 3cfe990 and ``-j 1`` on the bisection):
+
+   ============================  ==========  ===========
+   offset, 30 samples at tt      fine ramp   bisection
+   ============================  ==========  ===========
+   mean (mV)                     0.418       0.429
+   sigma (mV)                    1.1475      1.1441
+   nominal sample (mV)           0.782       0.758
+   CPU a run (s)                 71          26
+   ============================  ==========  ===========
+
+   The two agree within 0.055 mV on 29 samples (mean difference 0.002 mV), about what the fine ramp's own step (0.1
+   mV, read at its midpoint, so 0.05 mV either way) and the bisection's 0.016 mV allow, and three of them differ by
+   0.050 to 0.055 mV. Sample 1 differs by 0.267 mV (ramp -0.259 mV, bisection 0.008 mV). There the ramp deck
+   disagrees with itself: its coarse ramp decided low with -0.10 mV across the comparator's inputs, its fine ramp
+   high at -0.21 mV, each after its own operating point. The bisection gives 0.008 mV whether its operating point
+   is taken at 0, -0.56 or -8 mV, so we take the fine ramp's figure for that sample as the outlier, with its cause
+   not found. The kickback moved by at most 0.0125 mV (-0.2 to +2.1%) and the decision at 1 mV overdrive by -3.4 to
+   +0.8% (925 to 929 ps in the nominal sample). Stepping from 1 mV below the trip point instead of 20 mV made the
+   decision 4 to 7% faster, so the bench keeps the 20 mV step of the ramp deck's decision run.
+
+Decision time in detect, and the pilot's frequency
+   The decision time (strobe_to_dout_ps) came from a ``meas`` from the ninth strobe at the switch to dout's first
+   fall, and dout holds the last decision, so a run whose echo frames missed read a negative time or failed the
+   measure and voided the run. It is now measured in scripts/chain_measure.tcl from decision.txt, which the deck
+   writes on the simulator's own time points (the 0.1 ns grid of chain.txt would put 50 ps of error on each edge):
+   for each frame that fired and whose dout rose after its own strobe at the switch, the time from that strobe to
+   dout crossing half the supply, and the largest of these is printed. A frame that fired after a frame that fired
+   has no edge of its own and is not counted, and a run in which no frame fired prints no decision figure, only a
+   line that says so, and keeps its other figures. dout starts low from the operating point, so in detect the
+   figure is now frame 0's rising decision, 735.5 ps
+   at tt and 1,382 ps at ss_cold, where the old figure was frame 8's falling one (935.9 and 1,669 ps).
+
+   The echo, its window and the pilot are defined once in benches/sequencing.spice. Each chain deck sets
+   carrier_hz beside its echoes (3.7 GHz) and pilot_hz (7.4 GHz), the chain's input match is taken at
+   carrier_hz, and a deck whose pilot_hz is below twice its carrier_hz stops at setup: the resistor rpilot_check
+   takes the value 1 + 0*sqrt(pilot_hz - 2*carrier_hz), which is nan there. Tried on detect's deck with pilot_hz
+   = 7.3 GHz, ngspice stopped with "Error on line 85 ... rpilot_check pilot_check 0 -nan" and exit code 1. Moving
+   to the shared definitions moved detect's echo_mv at tt by 0.009 mV (the carrier as 2 pi times 3.7 GHz instead
+   of 2.3248e10 rad/s).
+
+Cost of each bench, and what is left
+   The table gives each bench's CPU time a run (user time of one ``signoff sim`` of one bench at one corner, in
+   minutes) before, at 3cfe990, and after these changes, and from them the CPU-minutes of a CI run: the corners at
+   the mean of tt and ss_cold, and the mismatch samples at tt (offset at the mean of its 30-sample runs, 71 and
+   26 s). Sequencer and flow run once and have no corners. Other corners than tt and ss_cold were not timed.
+
+   =========  ======  =========  ==============  ========  =============  ==============  =============
+   bench      runs    before tt  before ss_cold  after tt  after ss_cold  CPU-min before  CPU-min after
+   =========  ======  =========  ==============  ========  =============  ==============  =============
+   detect     5 + 16  4.77       5.12            3.89      4.04           101.0           82.1
+   offset     5 + 30  1.45       1.55            0.59      0.58           42.9            15.9
+   squarelaw  5       4.26       4.50            3.75      4.51           21.9            20.7
+   gating     5       2.60       2.23            2.24      2.04           12.1            10.7
+   overload   5       1.26       1.27            0.93      1.06           6.3             5.0
+   ripple     5       3.06       3.06            3.11      3.37           15.3            16.2
+   power      5       0.82       0.91            0.52      0.59           4.3             2.8
+   frontend   5       0.14       0.17            0.14      0.17           0.8             0.8
+   startup    5       0.31       0.30            0.31      0.30           1.5             1.5
+   bias       5       0.04       0.03            0.04      0.03           0.2             0.2
+   loops      5       0.16       0.20            0.16      0.20           0.9             0.9
+   noise      5       0.32       0.33            0.32      0.33           1.6             1.6
+   sequencer  1       0.30       -               0.30      -              0.3             0.3
+   flow       1       7.97       -               7.97      -              8.0             8.0
+   core       3       3.87       3.90            3.12      3.42           11.7            9.8
+   total                                                                  228.7           176.4
+   =========  ======  =========  ==============  ========  =============  ==============  =============
+
+   The clean-clone CI run at fe2ca61 took 303 CPU-minutes for what this table puts at 229, since CI runs eight
+   at a time (detect took about 6 minutes a run there against 4.8 here). At the same ratio the benches as they are
+   now would take about 230 CPU-minutes in CI, well over the 150 they were to fit in, and the model bench and its
+   fault (about 40) would bring CI to about 270, over the 240 CPU-minutes that two cores finish in 120 minutes.
+
+   What is left is the chain's clock. After these cuts a silent frame takes about 1,500 time points, of which the
+   48 clock edges hold about 1,200 (25 an edge: 6 in the source's ramp, about 10 while the kit's clock buffer
+   switches, and the rest while the step grows back), and every chain run is a whole number of 24-cycle frames
+   that the locked rows fix. A time point costs about three Newton iterations of the whole channel, and the
+   iterations, not the matrix, take the time. Neither slower nor breakpoint-free clock edges helped (above), so
+   none of the settings tried here takes much more out of the chain benches.
