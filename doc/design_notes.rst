@@ -1053,6 +1053,10 @@ Maximum step and pilot window
    on a 114 ns cut of the ripple deck at tt, ngspice run directly, the 1 ns step took 4,955 points and 20,489
    iterations against 5,496 and 21,772 at 100 ps.
 
+   A window of 1.4 ns was tried after these and not kept. It took 2 to 3% fewer points (detect at tt 29,589 to
+   28,768), but the 3.00 mV echo read higher, squarelaw's vint_01_mv at ss_cold by 1.02% (2.919 to 2.949 mV) and
+   core's at tt by 0.72%, and the square-law errors rose by 0.007 to 0.025 dB.
+
 Frames that were cut, and one that had to stay
    Overload now starts with its 100 mV echo in frame 0 instead of after a quiet frame (182 to 134 ns), and power
    takes its open gate in frame 0 (102 to 54 ns). Neither frame measures a pedestal after a quiet one. At tt and
@@ -1076,7 +1080,8 @@ Offset by bisection
    the trip point between -8 and +8 mV to 0.016 mV, strobe 11 sits 20 mV below the result and strobe 12 1 mV above
    it, and the decision of strobe 12 is timed under a 7.4 GHz pilot switched on from 179.5 to 183.5 ns. Each level
    settles for 12 ns before its strobe (11 ns before strobe 12, as in the old decision run). The kickback is taken
-   during the lowest strobe that fired.
+   during the lowest strobe that fired. Around the timed decision the pilot holds the step at 4.4 ps (median, 9 ps
+   at most, nominal sample at tt), against 50 ps elsewhere.
 
    The pilot's window is a PWL source, not a function of time in the pilot's own expression. With the latter one
    mismatch sample (22) failed its operating point, because the 10 us transient operating point ran the
@@ -1102,7 +1107,9 @@ Offset by bisection
    is taken at 0, -0.56 or -8 mV, so we take the fine ramp's figure for that sample as the outlier, with its cause
    not found. The kickback moved by at most 0.0125 mV (-0.2 to +2.1%) and the decision at 1 mV overdrive by -3.4 to
    +0.8% (925 to 929 ps in the nominal sample). Stepping from 1 mV below the trip point instead of 20 mV made the
-   decision 4 to 7% faster, so the bench keeps the 20 mV step of the ramp deck's decision run.
+   decision 4 to 7% faster, so the bench keeps the 20 mV step of the ramp deck's decision run. At ss_cold, without
+   mismatch, the offset moved from 0.682 to 0.695 mV, the kickback from 0.4216 to 0.4232 mV and the decision from
+   1,889 to 1,885 ps, and the run took 35 s instead of 93 s.
 
 Decision time in detect, and the pilot's frequency
    The decision time (strobe_to_dout_ps) came from a ``meas`` from the ninth strobe at the switch to dout's first
