@@ -989,7 +989,8 @@ and its planted fault fit beside them. A clean-clone run at fe2ca61 took 303 CPU
 runs) and offset (35 runs). Every figure below is from ``signoff sim`` on the merged extracted core that
 ``make build`` gives at these commits, one bench at one corner per call with ``--samples 0`` unless a note says
 otherwise. "Before" is commit 3cfe990 and "after" is 39412bd (offset b9241a1). Up to three runs went side by side
-on a shared machine, so the times carry about 10% of noise.
+on a shared machine, so the times carry 10 to 20% of noise (detect at tt took 234 and 272 s in two runs of the
+same deck).
 
 Where a chain frame spends its time steps
    We timed one detect run at tt at commit 3cfe990 (``signoff sim signoff/radar_rx.toml detect --corner tt
