@@ -23,14 +23,23 @@ switch -- $bench {
         dict for {name value} [chain::detect $frames $pulses] {
             figure $name $value
         }
+
+        # the decision figure comes from fired frames alone, and a run in which none fired has none
+        set decisions [chain::read_table [file join $folder decision.txt] {time strobe_sw dout}]
+        set times [chain::decision_times $frames $decisions $vdd]
+        if {[llength $times]} {
+            figure strobe_to_dout_ps [expr {1e12 * [tcl::mathfunc::max {*}$times]}]
+        } else {
+            puts "no frame fired with a rising dout, so strobe_to_dout_ps is not given"
+        }
     }
     overload {
-        # a quiet frame, the 100 mV echo, then the 10 mV echo and the silent frame that are judged
-        set frames [chain::frames $table $vdd 4]
-        dict for {name value} [chain::detect [lrange $frames 2 3] {1 0}] {
+        # the 100 mV echo, then the 10 mV echo and the silent frame that are judged
+        set frames [chain::frames $table $vdd 3]
+        dict for {name value} [chain::detect [lrange $frames 1 2] {1 0}] {
             figure $name $value
         }
-        figure overload_mv [expr {1e3 * [dict get [lindex $frames 1] over_reset]}]
+        figure overload_mv [expr {1e3 * [dict get [lindex $frames 0] over_reset]}]
     }
     squarelaw {
         set amplitudes [chain::square_law_amplitudes]
