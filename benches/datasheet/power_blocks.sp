@@ -1,13 +1,13 @@
 radar_rx power by block: the chain of the power bench with each block on a supply of its own
 
-* D = 4, W = 2: the gate of frame 1 is open from 8 to 12 ns after its tx at 66.76 ns
+* D = 4, W = 2: the gate of frame 0 is open from 8 to 12 ns after its tx at 18.76 ns
 .param ripple_pp=0 ripple_hz=10meg
 .param delay_code=4 width_code=1
-.csparam stop=102n
+.csparam stop=54n
 
-.param amplitude=30m echo_centre=76.76n
-brf rf_emf 0 v = v(scale)*amplitude*exp(-2.7726*((time-echo_centre)/1.5n)**2)*cos(2.3248e10*(time-echo_centre))
-bwindow echo_window 0 v = exp(-((time-echo_centre)/2.0n)**8)
+.param amplitude=30m carrier_hz=3.7g pilot_hz=7.4g
+brf rf_emf 0 v = v(scale)*amplitude*echo(0, 10n)
+bwindow echo_window 0 v = window(0, 10n)
 
 .include circuits/rx_channel.spice
 .include benches/sequencing.spice
@@ -15,6 +15,7 @@ bwindow echo_window 0 v = exp(-((time-echo_centre)/2.0n)**8)
 vscale scale 0 dc 1
 vac rf_source rf_emf dc 0 ac 1
 rsource rf_source rf_in 50
+.csparam carrier_hz={carrier_hz}
 
 * rx_channel's four blocks, each through its own ammeter from vdd
 vsense_lna vdd vdd_lna 0
@@ -30,19 +31,19 @@ xdrivers clk clk_buf az rst gate strobe dout az_sw az_sw_b rst_sw rst_sw_b gate_
 
 .control
 save v(rf_in) v(vdd) i(vsupply) i(vsense_lna) i(vsense_core) i(vsense_bias) i(vsense_drivers)
-ac lin 1 3.7g 3.7g
+ac lin 1 $&carrier_hz $&carrier_hz
 let scale_value = 1/mag(v(rf_in))
 alter vscale dc = $&scale_value
 set xtrtol=7
-tran 0.1n $&stop 0 100p
+tran 0.1n $&stop 0 1n
 
 * average over the open gate, as the power bench takes it
 let vdd_value = v(vdd)[0]
-meas tran total_current avg i(vsupply) from=74.8n to=78.8n
-meas tran lna_current avg i(vsense_lna) from=74.8n to=78.8n
-meas tran core_current avg i(vsense_core) from=74.8n to=78.8n
-meas tran bias_current avg i(vsense_bias) from=74.8n to=78.8n
-meas tran drivers_current avg i(vsense_drivers) from=74.8n to=78.8n
+meas tran total_current avg i(vsupply) from=26.8n to=30.8n
+meas tran lna_current avg i(vsense_lna) from=26.8n to=30.8n
+meas tran core_current avg i(vsense_core) from=26.8n to=30.8n
+meas tran bias_current avg i(vsense_bias) from=26.8n to=30.8n
+meas tran drivers_current avg i(vsense_drivers) from=26.8n to=30.8n
 let total_mw = -1e3 * vdd_value * total_current
 let lna_mw = 1e3 * vdd_value * lna_current
 let core_mw = 1e3 * vdd_value * core_current
