@@ -7,12 +7,13 @@ LEAVES := lna squarer integrator comparator bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rx_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe
+.PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe \
+  model model-square-law detection-probability
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
 
-build: netlist cosim layout extract
+build: netlist cosim layout extract model
 
 netlist: $(NETLISTS)
 
@@ -151,6 +152,39 @@ CROSSED_BENCHES := frontend startup bias loops offset overload
 crossed: build
 	$(SIGNOFF) sim benches/crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
 	  --out build/crossed
+
+# the channel's real-number model and its testbench in Icarus, at its default parameters; the model bench builds
+# its own copy with each corner's parameters
+MODEL := model/rx_channel_model_tb.sv model/rx_channel_model.sv model/lna_model.sv model/squarer_model.sv \
+  model/integrator_model.sv model/comparator_model.sv rtl/rx_sequencer.sv
+
+model: build/model/rx_channel_model.vvp
+
+build/model/rx_channel_model.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL)
+	printf '0\n0\n10\n30\n' > build/model/amplitudes.txt
+	vvp -n $@ +stimulus=build/model/amplitudes.txt | grep -q '^model_failures = 0$$' || { rm -f $@; exit 1; }
+
+# the square law on the model at the five corners, from the model bench's own figures
+MODEL_RECORDS ?= build/model_records
+
+model-square-law: build
+	@mkdir -p doc
+	$(SIGNOFF) sim signoff/radar_rx.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 \
+	  --out $(MODEL_RECORDS) > build/model_records.log 2>&1; \
+	  status=$$?; cat build/model_records.log; \
+	  tclsh scripts/model_records.tcl square-law $(MODEL_RECORDS) doc/model_square_law.rst \
+	    "make model-square-law" build/model_records.log || exit 1; exit $$status
+
+# detection and false-alarm probability per frame against echo amplitude, an estimate from a finished signoff run
+# (noise, offset and detect figures) and the model's curves; SIGNOFF_RUN names the run's folder
+SIGNOFF_RUN ?= build/signoff/radar_rx
+
+detection-probability:
+	@mkdir -p doc
+	tclsh scripts/model_records.tcl detection $(SIGNOFF_RUN) doc/detection_probability.rst \
+	  "make detection-probability SIGNOFF_RUN=$(SIGNOFF_RUN)" $(MODEL_RECORDS)
 
 clean:
 	rm -rf build
