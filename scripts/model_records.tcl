@@ -186,6 +186,9 @@ proc records::square_law {folder doc command log} {
 # probability that a Gaussian of unit sigma exceeds x
 proc records::tail {x} {
     package require math::special
+    if {$x < 0} {
+        return [expr {1.0 - [tail [expr {-$x}]]}]
+    }
     return [expr {0.5 * [::math::special::erfc [expr {$x / sqrt(2.0)}]]}]
 }
 
@@ -232,6 +235,7 @@ proc records::detection {folders doc command} {
     set amplitudes {4 5 6 7 8 9 10 12 14 16 18 20}
     set missing {}
     set sources {}
+    set common [dict create]
 
     # terms common to every corner: the mismatch spreads at tt
     foreach {key row} {offset_sigma comparator_offset drift_sigma drift_budget} {
@@ -267,9 +271,15 @@ proc records::detection {folders doc command} {
         if {$curve eq {}} {
             lappend missing "no folder holds the model bench's curve at $corner"
         }
-        if {[dict size $inputs] == 2 && $curve ne {} && [info exists common] && [dict size $common] == 2} {
-            set sigma [expr {sqrt(([dict get $inputs noise_uv] / 1e3) ** 2 + [dict get $common offset_sigma] ** 2 \
-                + [dict get $common drift_sigma] ** 2)}]
+        # a missing spread is left out of the sum, which the document then says, and the target fails
+        if {[dict size $inputs] == 2 && $curve ne {}} {
+            set spread 0.0
+            foreach key {offset_sigma drift_sigma} {
+                if {[dict exists $common $key]} {
+                    set spread [expr {$spread + [dict get $common $key] ** 2}]
+                }
+            }
+            set sigma [expr {sqrt(([dict get $inputs noise_uv] / 1e3) ** 2 + $spread)}]
             set trip [expr {15.0 + [dict get $inputs offset_mv]}]
             set silent [dict get $curve figures model_zero_mv]
             set rows {}
@@ -304,7 +314,7 @@ proc records::detection {folders doc command} {
             set row [list $amplitude]
             dict for {corner result} $results {
                 lassign [lindex [dict get $result rows] $index] point output probability
-                lappend row [format %.2f $output] [format %.4g $probability]
+                lappend row [format %.2f $output] [format %.6g $probability]
             }
             lappend rows $row
         }
@@ -317,7 +327,13 @@ proc records::detection {folders doc command} {
                 [format %.3g [dict get $result false_alarm]]]
         }
         append text [table {Corner "Noise (uV)" "Nominal offset (mV)" "Trip above vrst (mV)" "Sigma (mV)" "Silent frame (mV)" "False alarm per frame"} $rows] "\n\n"
-        append text "Offset sigma [format %.3f [dict get $common offset_sigma]] mV and drift sigma [format %.3f [dict get $common drift_sigma]] mV (tt).\n"
+        foreach {key words} {offset_sigma "Comparator offset sigma" drift_sigma "Drift sigma"} {
+            if {[dict exists $common $key]} {
+                append text "$words (tt): [format %.3f [dict get $common $key]] mV.\n"
+            } else {
+                append text "$words: missing, left out of the spread, so the figures above are optimistic.\n"
+            }
+        }
     }
     append text "\nInputs:\n\n"
     foreach line $sources {
@@ -333,6 +349,10 @@ proc records::detection {folders doc command} {
     if {[llength $missing]} {
         error "[llength $missing] inputs missing, see $doc"
     }
+}
+
+if {[file tail $argv0] ne [file tail [info script]]} {
+    return
 }
 
 switch -- [lindex $argv 0] {
