@@ -978,3 +978,84 @@ comparator_decision). Every row is met.
 
 The offset rows need mismatch samples and are left out of this run, which takes the nominal offset (0.04 mV at
 every crossing).
+
+Model
+-----
+
+The real-number model (model/, ``make model``) is the channel at envelope level in SystemVerilog, stepped on a
+10 ps sample clock, with the sequencer itself (rtl/rx_sequencer.sv) for the frame timing. Its blocks and their
+equations:
+
+=====================  =======================================================================================
+Block                  Equation
+=====================  =======================================================================================
+LNA                    the squarer's input envelope is G times the echo's envelope at rf_in, through one pole
+                       of 1 / (2 pi (f_high - 3.7 GHz))
+Squarer                vsq = k vc^2 (1 - 1 / sqrt(1 + (V / vc)^2)), the carrier average of k v^2 / (1 + (v /
+                       vc)^2), which is k V^2 / 2 for V << vc; then the output pole
+Coupling, auto-zero    the held gates see coupling_gain (vsq - vsq at the end of auto-zero), drooping with 1 us
+Integrator             dvint = (Gm T / C) / T (1 - vint / vs) vg dt in the window, leak_ratio of it outside,
+                       the pedestal when the gate closes, vint = vrst while reset is asserted
+Comparator             fires at the strobe when vint - vrst exceeds 15 mV plus its offset
+Switch drivers         az, reset, gate and strobe reach the core switch_delay after the sequencer
+=====================  =======================================================================================
+
+The model bench (``tclsh scripts/model_bench.tcl``, bench ``model`` with cell lna, rx_core and bias) takes every
+parameter from runs at the corner on the netlists that are signed off, in its own decks:
+
+======================================  ===================================================================
+Parameter                               Where it comes from
+======================================  ===================================================================
+lna_gain_db, lna_band_high_ghz           .ac of the LNA schematic loaded by the extracted core in auto-zero,
+                                        gain (outp - outn) / rf_in at 3.7 GHz and its 3 dB upper edge
+squarer_conversion_v_per_v2,            the extracted core driven at its ports with the LNA's own phasors
+squarer_compression_v                   and DC levels (through the LNA sheet's loads) and the real bias
+                                        block: area of sqp - sqn less the zero frame's, at 6 and 30 mV
+output_pole_ns                          the delay of that area's centre behind the echo's, 20 mV echo
+coupling_gain                           area of xintegrator_gr - xintegrator_gl over that of sqp - sqn
+leak_ratio                              an echo 5 ns after tx (3 ns before the window) against the 20 mV
+                                        echo in the window, from the held gates' areas in and out of the
+                                        window and vint above the zero frame
+gm_t_over_c, integrator_compression_v   the 20 and 30 mV echoes in the window, with that leak
+pedestal_mv                             vint - vrst of the zero frame
+comparator_offset_mv                    DC balance of the preamplifiers (xcomparator_pre_p, pre_n)
+switch_delay_ps                         gate_sw against the ideal window around the 20 mV echo
+======================================  ===================================================================
+
+The bench then runs the model over a settling frame, a zero frame, 0.75 to 30 mV in 2 dB steps and 20 mV, and a
+short chain on the same netlists (settling frame, zero frame, 20 mV echo, D = 4, W = 2). agreement_db compares
+the two at 20 mV above their zero frames, and squarelaw_db and wide_error_db fit slope 2 to the model's curve from
+1.5 and from 0.75 mV. A run costs about 2.9 CPU-minutes at ss_cold and 2.4 at tt.
+
+The core's frames come in this order: settling, zero, the outside echo at 30 mV, then 6, 20 and 30 mV in the
+window. A frame remembers about 1 mV of a 30 mV echo, so the outside echo, which sets the leak, follows the zero
+frame, and the 6 mV echo, which follows the outside one, serves the squarer alone.
+
+Squarer read 0.4 dB low in the core's fixture
+   The first fixture split the echo between the core's ports in antiphase, in the ratio of the LNA's output
+   magnitudes. The two sides' loads (194 ohm with 4.5 nH, 102 ohm with 1.2 nH) turn the phase about 20 degrees
+   apart at the ports, where the LNA puts its outputs 170 degrees apart, and for the same differential amplitude the
+   squarer's output area at 20 mV was 0.0370 V.ns against 0.0387 V.ns in the chain (tt, extracted core, traced by
+   saving the chain's rx_p, rx_n, sqp and sqn). agreement_db read 0.49 dB at tt, 0.36 dB at ss_cold and 0.64 dB at
+   ff_cold. The bench now drives each side through its own source and solves for the two sources (from each
+   side's AC response at 3.7 GHz) so that the ports carry the LNA's own phasors. agreement_db is 0.05 dB at tt and
+   0.08 dB at ss_cold.
+
+The LNA's gain from rf_in has no lower band edge
+   The first band fit required a 3 dB edge on both sides of the peak. The gain from the rf_in pin is flat down to
+   a few MHz (the common-gate path is DC coupled, and the input coil loads rf_in itself, not this ratio), so the fit
+   failed. The lower edge is now optional (printed when found), and the model's envelope pole uses the upper edge.
+
+The comparator's DC offset reads zero on the extracted core
+   Capacitance-only extraction leaves the DC circuit equal to the schematic, so the preamplifiers' DC balance is
+   within 0.1 uV of zero at tt, ss_cold and ff_cold, while the offset bench gives +0.78 mV at tt on the same netlist
+   (the latch and its wiring, design review D14). The bench prints it as comparator_dc_offset_mv, and the detection
+   estimate takes the offset bench's nominal offset instead.
+
+Gm*T/C falls between 6 and 20 mV, and not above
+   On the core at tt, Gm*T/C is 17.20 at 6 mV, 16.46 at 20 mV and 16.46 at 30 mV. A linear fall of Gm*T/C with
+   vint, fitted to the 6 and 20 mV echoes, bent the model's square law to 0.76 dB at tt (the chain gives 0.31 dB
+   from 3 to 30 mV). The fall is now fitted to the 20 and 30 mV echoes, which also hold the agreement point and
+   the top of the range where the row's error is set, and the model reads echoes below about 10 mV up to 0.4 dB
+   low at tt. At ss_cold, where Gm*T/C falls from 13.7 to 12.4 between 20 and 30 mV, the model's error is 1.27 dB
+   from 1.5 to 30 mV, against the chain's own 1.27 dB from 3 to 30 mV in the CI run at 78ca752.
