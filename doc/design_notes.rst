@@ -1062,18 +1062,19 @@ Gm*T/C falls between 6 and 20 mV, and not above
 
 Planted fault of the model bench
    The model follows every small-signal slip of the LNA and the bias block that we tried, because each block is
-   characterised at the corner on the netlist that is simulated: at ss_cold the LNA's sink at a quarter (the integrated output 14.7
-   dB lower), the cascode bias resistor R4 at a tenth and at ten times its length, and the squarer's sink at a quarter
-   and at an eighth of its width and at ten times its length all kept agreement_db within 0.73 dB and squarelaw_db
-   within 1.1 dB (``signoff sim signoff/radar_rx.toml model --corner ss_cold --samples 0`` in patched copies of the
-   working tree at and just before 34e12cb). The squarer's own compression never went past about 1 dB, because a
-   starved squarer also converts less and leaves the integrator less to compress. The fault planted
-   (tests/faults/integrator_sink_short.patch) draws the integrator's sink MO3 1 um long instead of 2 um, which
-   raises ib_int from 10.1 to 14.9 uA at tt (an operating point of the bias schematic with a diode load like the
-   integrator's mirror). The integrated output at 20 mV grows 1.4 dB at tt and 1.5 dB at ff_cold, and the transconductor runs into its compression
-   at the top of the range: squarelaw_db reads 2.49 dB at ff_cold and 2.03 dB at ff_hot against 1.5 dB, and 0.75 dB
-   at tt and 0.04 dB at ss_hot (``signoff sim signoff/radar_rx.toml model --corner tt,ss_hot,ff_cold,ff_hot
-   --samples 0 -j 2`` in a patched copy of 59f8049). At ss_cold the same fault also moves agreement_db to 1.27 dB:
-   there Gm*T/C reads 16.3, 12.8 and 15.0 at 6, 20 and 30 mV, which no monotonic compression follows, and the
-   model, fitted to the 20 and 30 mV echoes, reads 113.6 mV at 20 mV against the chain's 98.2 mV. The fault entry
-   names model_square_law, which fails at two corners with more margin.
+   characterised at the corner on the netlist that is simulated: at ss_cold the LNA's sink at a quarter (the
+   integrated output 14.7 dB lower), the cascode bias resistor R4 at a tenth and at ten times its length, and the
+   squarer's sink at a quarter and at an eighth of its width and at ten times its length all kept agreement_db
+   within 0.73 dB and squarelaw_db within 1.1 dB (``signoff sim signoff/radar_rx.toml model --corner ss_cold
+   --samples 0`` in patched copies of the working tree at and just before 34e12cb). The squarer's own compression
+   never went past about 1 dB, because a starved squarer also converts less and leaves the integrator less to
+   compress. The fault planted (tests/faults/integrator_sink_short.patch) draws the integrator's sink MO3 1 um long
+   instead of 2 um, which raises ib_int from 10.1 to 14.9 uA at tt (an operating point of the bias schematic with a
+   diode load like the integrator's mirror). The integrated output at 20 mV grows 1.4 dB at tt and 1.5 dB at
+   ff_cold, and the transconductor runs into its compression at the top of the range: squarelaw_db reads 2.49 dB at
+   ff_cold and 2.03 dB at ff_hot against 1.5 dB, and 0.75 dB at tt and 0.04 dB at ss_hot (``signoff sim
+   signoff/radar_rx.toml model --corner tt,ss_hot,ff_cold,ff_hot --samples 0 -j 2`` in a patched copy of 59f8049).
+   At ss_cold the same fault also moves agreement_db to 1.27 dB: there Gm*T/C reads 16.3, 12.8 and 15.0 at 6, 20
+   and 30 mV, which no monotonic compression follows, and the model, fitted to the 20 and 30 mV echoes, reads 113.6
+   mV at 20 mV against the chain's 98.2 mV. The fault entry names model_square_law, which fails at two corners with
+   more margin.

@@ -302,7 +302,9 @@ proc records::detection {folders doc command} {
     append text "an estimate from .noise), the comparator's offset sigma over 30 mismatch samples and the drift sigma over\n"
     append text "16 samples (detect bench, silent_mv), both at tt and applied at every corner. Offset and drift are fixed\n"
     append text "on one die, so the figures are averages over dies, not the probability on any one die. The false-alarm\n"
-    append text "probability is that of a silent frame (the model's zero frame) per frame.\n\n"
+    append text "probability is that of a silent frame (the model's zero frame) per frame. The trip level is the\n"
+    append text "offset bench's, and the chain's own trip point has been found up to 1.7 mV above it at ss_cold (design\n"
+    append text "review of the drawn core, finding D7), which these figures do not include.\n\n"
 
     if {[dict size $results]} {
         set header [list "Amplitude (mV)"]
