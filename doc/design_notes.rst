@@ -1003,24 +1003,24 @@ Switch drivers         az, reset, gate and strobe reach the core switch_delay af
 The model bench (``tclsh scripts/model_bench.tcl``, bench ``model`` with cell lna, rx_core and bias) takes every
 parameter from runs at the corner on the netlists that are signed off, in its own decks:
 
-======================================  ===================================================================
-Parameter                               Where it comes from
-======================================  ===================================================================
-lna_gain_db, lna_band_high_ghz           .ac of the LNA schematic loaded by the extracted core in auto-zero,
-                                        gain (outp - outn) / rf_in at 3.7 GHz and its 3 dB upper edge
-squarer_conversion_v_per_v2,            the extracted core driven at its ports with the LNA's own phasors
-squarer_compression_v                   and DC levels (through the LNA sheet's loads) and the real bias
-                                        block: area of sqp - sqn less the zero frame's, at 6 and 30 mV
-output_pole_ns                          the delay of that area's centre behind the echo's, 20 mV echo
-coupling_gain                           area of xintegrator_gr - xintegrator_gl over that of sqp - sqn
-leak_ratio                              an echo 5 ns after tx (3 ns before the window) against the 20 mV
-                                        echo in the window, from the held gates' areas in and out of the
-                                        window and vint above the zero frame
-gm_t_over_c, integrator_compression_v   the 20 and 30 mV echoes in the window, with that leak
-pedestal_mv                             vint - vrst of the zero frame
-comparator_offset_mv                    DC balance of the preamplifiers (xcomparator_pre_p, pre_n)
-switch_delay_ps                         gate_sw against the ideal window around the 20 mV echo
-======================================  ===================================================================
+==================================================  ===================================================================
+Parameter                                           Where it comes from
+==================================================  ===================================================================
+lna_gain_db, lna_band_high_ghz                      .ac of the LNA schematic loaded by the extracted core in auto-zero:
+                                                    (outp - outn) / rf_in at 3.7 GHz and its upper 3 dB edge
+squarer_conversion_v_per_v2, squarer_compression_v  the extracted core driven at its ports with the LNA's own phasors
+                                                    and DC levels (through the LNA sheet's loads) and the real bias
+                                                    block: area of sqp - sqn less the zero frame's, at 6 and 30 mV
+output_pole_ns                                      delay of that area's centre behind the echo's, at 20 mV
+coupling_gain                                       area of xintegrator_gr - xintegrator_gl over that of sqp - sqn
+leak_ratio                                          an echo 5 ns after tx (3 ns before the window) against the 20 mV
+                                                    echo in the window: the held gates' areas in and out of the window
+                                                    and vint above the zero frame
+gm_t_over_c, integrator_compression_v               the 20 and 30 mV echoes in the window, with that leak
+pedestal_mv                                         vint - vrst of the zero frame
+comparator_offset_mv                                DC balance of the preamplifiers (xcomparator_pre_p, pre_n)
+switch_delay_ps                                     gate_sw against the ideal window around the 20 mV echo
+==================================================  ===================================================================
 
 The bench then runs the model over a settling frame, a zero frame, 0.75 to 30 mV in 2 dB steps and 20 mV, and a
 short chain on the same netlists (settling frame, zero frame, 20 mV echo, D = 4, W = 2). agreement_db compares
