@@ -177,14 +177,15 @@ model-square-law: build
 	  tclsh scripts/model_records.tcl square-law $(MODEL_RECORDS) doc/model_square_law.rst \
 	    "make model-square-law" build/model_records.log || exit 1; exit $$status
 
-# detection and false-alarm probability per frame against echo amplitude, an estimate from a finished signoff run
-# (noise, offset and detect figures) and the model's curves; SIGNOFF_RUN names the run's folder
+# detection and false-alarm probability per frame against echo amplitude, an estimate from finished signoff runs
+# (noise, offset and detect figures) and the model's curves; SIGNOFF_RUN names the runs' folders, the first that
+# holds a figure giving it
 SIGNOFF_RUN ?= build/signoff/radar_rx
 
 detection-probability:
 	@mkdir -p doc
-	tclsh scripts/model_records.tcl detection $(SIGNOFF_RUN) doc/detection_probability.rst \
-	  "make detection-probability SIGNOFF_RUN=$(SIGNOFF_RUN)" $(MODEL_RECORDS)
+	tclsh scripts/model_records.tcl detection "$(SIGNOFF_RUN)" doc/detection_probability.rst \
+	  "make detection-probability SIGNOFF_RUN='$(SIGNOFF_RUN)'" $(MODEL_RECORDS)
 
 clean:
 	rm -rf build
