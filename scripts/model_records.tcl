@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts chain_measure.tcl]
 source [file join $root scripts model_measure.tcl]
+package require csv
 
 namespace eval records {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
@@ -204,13 +205,15 @@ proc records::from_values {folders row where} {
         set lines [split [string trim [read $stream]] "\n"]
         close $stream
         foreach line [lrange $lines 1 end] {
-            set fields [split $line ,]
-            if {[lindex $fields 0] eq $row && [lindex $fields 1] eq $where} {
+            # a sampled row's place reads "tt, sigma of 30 samples", in quotes
+            set fields [csv::split $line]
+            set place [lindex $fields 1]
+            if {[lindex $fields 0] eq $row && ($place eq $where || [string match "$where, *" $place])} {
                 set value [lindex $fields 2]
                 if {![string is double -strict $value]} {
                     error "$path: row $row at $where reads '$value'"
                 }
-                return [list $value "$path, row $row at $where"]
+                return [list $value "$path, row $row at $place"]
             }
         }
     }

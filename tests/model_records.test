@@ -34,8 +34,18 @@ test curve-garbled {a garbled figure leaves the curve short and fails} -body {
 } -returnCodes error -match glob -result {*has no figure model_vint_02_mv}
 
 test values-missing {a row that no folder holds fails} -body {
-    records::from_values [list [file join $cases model_run]] integrator_noise tt
-} -returnCodes error -result {no folder holds row integrator_noise at tt}
+    records::from_values [list [file join $cases model_run]] noise_budget ss_hot
+} -returnCodes error -result {no folder holds row noise_budget at ss_hot}
+
+test values-known {a corner's row, and a sampled row's sigma under its quoted place} -body {
+    set folders [list [file join $cases model_run]]
+    list [lindex [records::from_values $folders integrator_noise tt] 0] \
+        [format %.4f [lindex [records::from_values $folders comparator_offset tt] 0]]
+} -result {3996.21 1.1475}
+
+test values-garbled {a row that is no number fails} -body {
+    records::from_values [list [file join $cases model_run]] drift_budget tt
+} -returnCodes error -match glob -result {*row drift_budget at tt reads '0.3x'}
 
 test square-law-missing {a record with corners missing is written and fails} -body {
     set doc [makeFile {} square_law.rst]
