@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rx_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe \
-  model model-square-law detection-probability
+  model model-square-law detection-inputs detection-probability
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
@@ -177,15 +177,25 @@ model-square-law: build
 	  tclsh scripts/model_records.tcl square-law $(MODEL_RECORDS) doc/model_square_law.rst \
 	    "make model-square-law" build/model_records.log || exit 1; exit $$status
 
+# the runs that the detection record reads: noise and the nominal comparator offset at the five corners, the offset
+# over 30 mismatch samples and the silent frames of detect over 16, at tt
+DETECTION_RUNS := build/signoff/detection_corners build/signoff/detection_offset build/signoff/detection_drift
+
+detection-inputs: build
+	$(SIGNOFF) sim signoff/radar_rx.toml noise offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 \
+	  --out build/signoff/detection_corners
+	$(SIGNOFF) sim signoff/radar_rx.toml offset --corner tt --samples 30 -j 2 --out build/signoff/detection_offset
+	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt --samples 16 -j 2 --out build/signoff/detection_drift
+
 # detection and false-alarm probability per frame against echo amplitude, an estimate from finished signoff runs
-# (noise, offset and detect figures) and the model's curves; SIGNOFF_RUN names the runs' folders, the first that
+# and the model's curves; SIGNOFF_RUN may name other runs' folders (a whole signoff run's, for one), the first that
 # holds a figure giving it
-SIGNOFF_RUN ?= build/signoff/radar_rx
+SIGNOFF_RUN ?= $(DETECTION_RUNS)
 
 detection-probability:
 	@mkdir -p doc
 	tclsh scripts/model_records.tcl detection "$(SIGNOFF_RUN)" doc/detection_probability.rst \
-	  "make detection-probability SIGNOFF_RUN='$(SIGNOFF_RUN)'" $(MODEL_RECORDS)
+	  "make detection-probability" $(MODEL_RECORDS)
 
 clean:
 	rm -rf build
