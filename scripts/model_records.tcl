@@ -288,7 +288,16 @@ proc records::detection {folders doc command} {
             set rows {}
             foreach amplitude $amplitudes {
                 set output [model_at $curve $amplitude]
-                lappend rows [list $amplitude $output [tail [expr {($trip - $output) / $sigma}]]]
+                set detection [tail [expr {($trip - $output) / $sigma}]]
+                set miss [tail [expr {($output - $trip) / $sigma}]]
+                if {$detection < 0.999} {
+                    set shown [format %.3g $detection]
+                } elseif {$miss >= 1e-15} {
+                    set shown [format "1 - %.2g" $miss]
+                } else {
+                    set shown "1 - below 1e-15"
+                }
+                lappend rows [list $amplitude $output $shown]
             }
             dict set results $corner [dict create sigma $sigma trip $trip silent $silent \
                 false_alarm [tail [expr {($trip - $silent) / $sigma}]] rows $rows inputs $inputs]
@@ -313,20 +322,18 @@ proc records::detection {folders doc command} {
     append text "review of the drawn core, finding D7), which these figures do not include.\n\n"
 
     if {[dict size $results]} {
-        set header [list "Amplitude (mV)"]
-        foreach corner [dict keys $results] {
-            lappend header "$corner vint - vrst (mV)" "$corner detection"
-        }
-        set rows {}
-        foreach amplitude $amplitudes index [lsearch -all $amplitudes *] {
-            set row [list $amplitude]
-            dict for {corner result} $results {
-                lassign [lindex [dict get $result rows] $index] point output probability
-                lappend row [format %.2f $output] [format %.6g $probability]
+        set header [concat [list "Amplitude (mV)"] [dict keys $results]]
+        foreach {column words digits} {1 "vint - vrst on the model (mV), per corner:" %.2f 2 "Detection probability per frame, per corner:" %s} {
+            set rows {}
+            foreach amplitude $amplitudes index [lsearch -all $amplitudes *] {
+                set row [list $amplitude]
+                dict for {corner result} $results {
+                    lappend row [format $digits [lindex [dict get $result rows] $index $column]]
+                }
+                lappend rows $row
             }
-            lappend rows $row
+            append text "$words\n\n" [table $header $rows] "\n\n"
         }
-        append text [table $header $rows] "\n\n"
         set rows {}
         dict for {corner result} $results {
             lappend rows [list $corner [format %.3f [dict get $result inputs noise_uv]] \
