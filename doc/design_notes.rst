@@ -1025,7 +1025,13 @@ switch_delay_ps                                     gate_sw against the ideal wi
 The bench then runs the model over a settling frame, a zero frame, 0.75 to 30 mV in 2 dB steps and 20 mV, and a
 short chain on the same netlists (settling frame, zero frame, 20 mV echo, D = 4, W = 2). agreement_db compares
 the two at 20 mV above their zero frames, and squarelaw_db and wide_error_db fit slope 2 to the model's curve from
-1.5 and from 0.75 mV. A run costs about 2.9 CPU-minutes at ss_cold and 2.4 at tt.
+1.5 and from 0.75 mV. A run costs about 3 CPU-minutes at every corner: in ``make model-square-law`` at 95cd844, two
+runs at a time, tt took 2.97 minutes, ss_cold 3.10, ss_hot 3.02, ff_cold 3.11 and ff_hot 2.85. CI runs it at the
+five corners and the planted fault runs it again at each, about 30 CPU-minutes in all.
+
+At 95cd844 the model meets both rows at every corner (doc/model_square_law.rst): agreement_db is 0.05 to 0.11 dB
+(largest at ss_hot) and squarelaw_db 0.01 dB at tt and 1.27 dB at ss_cold, where Gm*T/C falls at the top of the
+range. The stretch row over 32 dB reads 1.32 dB at ss_cold.
 
 The core's frames come in this order: settling, zero, the outside echo at 30 mV, then 6, 20 and 30 mV in the
 window. A frame remembers about 1 mV of a 30 mV echo, so the outside echo, which sets the leak, follows the zero
