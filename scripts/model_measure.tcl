@@ -218,6 +218,7 @@ proc model::fit_integrator {in_gate outside_gate window} {
 # Gm*T/C at small output and the integrator's compression voltage vs from a small and a larger in-gate frame (dicts
 # as above), with the leak already known: the output gains (1 - v / vs) of the linear step, so that a frame whose
 # linear output is x ends at vs * (1 - exp(-x / vs)); a larger frame at or above proportion gives vs = 0 (none)
+# and Gm*T/C from the larger frame
 proc model::fit_compressed_integrator {small larger window leak} {
     foreach frame [list $small $larger] {
         foreach key {delta_vint inside outside} {
