@@ -1087,9 +1087,9 @@ Planted fault of the model bench
 
 Detection estimate on the model
    doc/detection_probability.rst combines the model's curves (``make model-square-law`` at 95cd844) with the
-   complete noise estimate and the nominal offset at each corner, and the offset and drift spreads at tt, from
-   ``make detection-inputs`` run on the same netlists between 5ada3fd and 5cb14fb (only scripts and documents
-   changed in between). With a 10 mV echo a frame is detected with probability 0.88 at ss_hot, where the model
+   complete noise estimate and the nominal offset at each corner, and the offset and drift spreads at tt, from the
+   three ``signoff sim`` runs that ``make detection-inputs`` makes, run by hand on the same netlists between
+   5ada3fd and 5cb14fb (only scripts and documents changed in between). With a 10 mV echo a frame is detected with probability 0.88 at ss_hot, where the model
    gives 20.2 mV against a trip level of 15.8 mV and 3.76 mV of spread, and above 0.9999 at the other corners. A
    silent frame fires with probability 1.1e-3 per frame at ff_hot, where the noise estimate is largest (4.92 mV).
    The trip level leaves out the chain's own extra overdrive (design review finding D7).
