@@ -8,12 +8,12 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rx_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlist cosim layout extract picture sequencer flow test check clean crossed ripple-sweep skew-sweep headroom supply-probe \
-  extract-check datasheet-runs datasheet ci-cost
+  extract-check model model-square-law detection-inputs detection-probability datasheet-runs datasheet ci-cost
 
 all: build
 	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt
 
-build: netlist cosim layout extract
+build: netlist cosim layout extract model
 
 netlist: $(NETLISTS)
 
@@ -172,6 +172,50 @@ extract-check: build scripts/extract_table.tcl
 	  || tail -3 $(EXTRACT_CHECK)/$${run%%:*}_$${run#*:}.log'
 	tclsh scripts/extract_table.tcl $(EXTRACT_CHECK) tt ss_cold > $(EXTRACT_CHECK)/table.txt; \
 	  status=$$?; cat $(EXTRACT_CHECK)/table.txt; exit $$status
+
+# the channel's real-number model and its testbench in Icarus, at its default parameters; the model bench builds
+# its own copy with each corner's parameters
+MODEL := model/rx_channel_model_tb.sv model/rx_channel_model.sv model/lna_model.sv model/squarer_model.sv \
+  model/integrator_model.sv model/comparator_model.sv rtl/rx_sequencer.sv
+
+model: build/model/rx_channel_model.vvp
+
+build/model/rx_channel_model.vvp: $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL)
+	printf '0\n0\n10\n30\n' > build/model/amplitudes.txt
+	vvp -n $@ +stimulus=build/model/amplitudes.txt | grep -q '^model_failures = 0$$' || { rm -f $@; exit 1; }
+
+# the square law on the model at the five corners, from the model bench's own figures
+MODEL_RECORDS ?= build/model_records
+
+model-square-law: build
+	@mkdir -p doc
+	$(SIGNOFF) sim signoff/radar_rx.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 \
+	  --out $(MODEL_RECORDS) > build/model_records.log 2>&1; \
+	  status=$$?; cat build/model_records.log; \
+	  tclsh scripts/model_records.tcl square-law $(MODEL_RECORDS) doc/model_square_law.rst \
+	    "make model-square-law" build/model_records.log || exit 1; exit $$status
+
+# the runs that the detection record reads: noise and the nominal comparator offset at the five corners, the offset
+# over 30 mismatch samples and the silent frames of detect over 16, at tt
+DETECTION_RUNS := build/signoff/detection_corners build/signoff/detection_offset build/signoff/detection_drift
+
+detection-inputs: build
+	$(SIGNOFF) sim signoff/radar_rx.toml noise offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2 \
+	  --out build/signoff/detection_corners
+	$(SIGNOFF) sim signoff/radar_rx.toml offset --corner tt --samples 30 -j 2 --out build/signoff/detection_offset
+	$(SIGNOFF) sim signoff/radar_rx.toml detect --corner tt --samples 16 -j 2 --out build/signoff/detection_drift
+
+# detection and false-alarm probability per frame against echo amplitude, an estimate from finished signoff runs
+# and the model's curves; SIGNOFF_RUN may name other runs' folders (a whole signoff run's, for one), the first that
+# holds a figure giving it
+SIGNOFF_RUN ?= $(DETECTION_RUNS)
+
+detection-probability:
+	@mkdir -p doc
+	tclsh scripts/model_records.tcl detection "$(SIGNOFF_RUN)" doc/detection_probability.rst \
+	  "make detection-probability" $(MODEL_RECORDS)
 
 clean:
 	rm -rf build
