@@ -202,9 +202,8 @@ $includes
 .param ripple_pp=0 ripple_hz=10meg
 .param delay_code=4 width_code=1
 .csparam stop=$stop
-.param first_tx=$first_tx frame=$frame_length
-.func burst(k,delay,peak,phase) {peak*exp(-2.7726*((time-first_tx-k*frame-delay)/1.5n)**2)*cos(2.3248e10*(time-first_tx-k*frame-delay)+phase)}
-.func window(k,delay) {exp(-((time-first_tx-k*frame-delay)/2.0n)**8)}
+.param carrier_hz=3.7g pilot_hz=7.4g
+.func burst(k,delay,peak,phase) {peak*exp(-2.7726*((time-first_tx-k*frame-delay)/1.5n)**2)*cos(2*pi*carrier_hz*(time-first_tx-k*frame-delay)+phase)}
 bwindow echo_window 0 v = [join $windows +]
 
 [flatten circuits/rx_channel.spice]
@@ -396,11 +395,9 @@ $includes
 .param ripple_pp=0 ripple_hz=10meg
 .param delay_code=4 width_code=1
 .csparam stop=[expr {$first_tx + 2 * $frame_length + 23.24e-9}]
-.param first_tx=$first_tx frame=$frame_length echo_delay=10n
-.func echo(k) {exp(-2.7726*((time-first_tx-k*frame-echo_delay)/1.5n)**2)*cos(2.3248e10*(time-first_tx-k*frame-echo_delay))}
-brf rf_emf 0 v = v(scale)*20m*echo(2)
-.func window(k) {exp(-((time-first_tx-k*frame-echo_delay)/2.0n)**8)}
-bwindow echo_window 0 v = window(2)
+.param carrier_hz=3.7g pilot_hz=7.4g
+brf rf_emf 0 v = v(scale)*20m*echo(2, 10n)
+bwindow echo_window 0 v = window(2, 10n)
 
 [flatten benches/chain.spice]
 [flatten benches/chain_table.spice]
