@@ -2,17 +2,17 @@
 
 namespace eval cost {}
 
-# every simulation or command under a run folder: its group and its seconds, from the command file that signoff
-# writes when the run starts and the log that it closes when the run ends
+# every simulation, script or command under a run folder: its group and its seconds, from the command file
+# (NAME.log.cmd) that signoff writes when it starts and the log (NAME.log) that it closes when it ends
 proc cost::runs {folder} {
     if {![file isdirectory $folder]} {
         error "no run folder at $folder"
     }
     set runs {}
-    foreach command [cost::find $folder run.log.cmd] {
-        set log [file join [file dirname $command] run.log]
+    foreach command [cost::find $folder *.log.cmd] {
+        set log [file rootname $command]
         if {![file exists $log]} {
-            error "no run.log beside $command"
+            error "no [file tail $log] beside $command"
         }
         set seconds [expr {[file mtime $log] - [file mtime $command]}]
         if {$seconds < 0} {
@@ -31,7 +31,7 @@ proc cost::find {folder name} {
     foreach path [glob -nocomplain -directory $folder *] {
         if {[file isdirectory $path]} {
             lappend found {*}[cost::find $path $name]
-        } elseif {[file tail $path] eq $name} {
+        } elseif {[string match $name [file tail $path]]} {
             lappend found $path
         }
     }

@@ -46,6 +46,15 @@ test cost-fault-group {a planted fault's reruns count under the fault} -body {
     lindex [cost::table [cost::runs $root]] 0 0
 } -result {faults/fault_1}
 
+test cost-command-bench {a command bench's log counts as a run of its bench} -body {
+    set root [fresh_tree]
+    make_run $root {spec model tt} 1000000 180
+    set folder [file join $root spec model tt]
+    file rename [file join $folder run.log.cmd] [file join $folder command.log.cmd]
+    file rename [file join $folder run.log] [file join $folder command.log]
+    cost::table [cost::runs $root]
+} -result {{model 1 3.0 3.0}}
+
 test cost-no-log {a run that never closed its log fails} -body {
     set root [fresh_tree]
     file mkdir [file join $root spec detect tt]
