@@ -244,8 +244,11 @@ D16 concern the rebuilt core and the I/Q pair, and are covered when those are bu
    * - D1
      - CI used 303 CPU-minutes, over two hours on a 2-core machine, where a landing is refused after 120 minutes.
      - blocks landing
-     - CPU_FIX
-     - CPU_COVER
+     - The chain's maximum step went from 100 ps to 1 ns (the next clock edge still bounds it) and the pilot's
+       window from 2.0 to 1.6 ns, overload and power lost a frame that no row needs, and the offset bench bisects
+       the trip point in one stopped transient (26 s a run against 71 s, agreeing with the ramp within 0.055 mV
+       on 29 of 30 samples). CI prints its CPU time, and README keeps the cost of each bench.
+     - .ci/run (wall time and CPU-minutes of make check); make ci-cost; the design notes, CI time
    * - D2
      - A model characterised on the core leaves' schematics would carry 2.6 to 2.8 dB more conversion than the
        extracted core and miss the 1 dB agreement row at every corner.
@@ -257,8 +260,10 @@ D16 concern the rebuilt core and the I/Q pair, and are covered when those are bu
      - A circuit fault written into a core leaf's sheet reaches LVS but no bench, since the benches simulate the
        extracted netlist.
      - loses coverage
-     - FAULT_FIX
-     - FAULT_COVER
+     - The fourth planted fault patches the bias sheet, which CI simulates from its schematic: the integrator's
+       sink drawn 1 um long instead of 2 um, about 15 uA instead of 10 uA, so that the model's square law bends
+       past its row at the fast corners.
+     - [[fault]] tests/faults/integrator_sink_short.patch (fails model_square_law)
    * - D6
      - Magic's per-finger netlist read 2.1 dB below the merged one on the core bench at tt, with the cause unknown.
      - blocks every extracted figure
@@ -272,8 +277,11 @@ D16 concern the rebuilt core and the I/Q pair, and are covered when those are bu
      - The decision time came from dout, which holds the last decision, so a missed frame made it negative and a
        run with no hit lost its other figures; the pilot at 7.4 GHz read a 4.8 GHz echo about 1% low.
      - wrong figure
-     - D10_FIX
-     - D10_COVER
+     - The decision time is taken in Tcl over the frames that fired, from each one's strobe at the switch to its
+       own dout edge, and a run in which nothing fired says so and keeps its other figures. The echo, its window and
+       the pilot are defined once; each deck sets its carrier and pilot, and a pilot below twice the carrier stops
+       the run.
+     - tests/chain_measure.test (a frame that missed, both orders, garbled input); every chain deck at setup
    * - D12
      - The core's square-law miss at ss_cold is a dip at 18.9 mV, where the comparator's input gate on vint turns
        off, and not compression at 30 mV as the pending list said.
