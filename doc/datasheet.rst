@@ -43,7 +43,8 @@ rises. While rst_n or en is low, auto-zero and reset are asserted and gate, stro
 The threshold is one fixed offset above the integrator's reset level: the system supplies vth as vrst plus 15
 mV, through 1 kohm, at every corner. vrst is the integrator's own replica-derived level (0.29 to 0.53 V over the
 corners), so the threshold follows the reset level and no absolute reference is needed. A frame fires when the
-echo's integrated output exceeds 15 mV plus the comparator's offset; a 10 mV echo gives about 39 mV at tt.
+echo's integrated output exceeds 15 mV plus the comparator's offset. A 10 mV echo gives 39.7 mV at tt, and 21.8 mV
+at ss_hot, the weakest corner.
 
 Sequencer timing, in cycles of clk from the start of a frame:
 
@@ -159,13 +160,23 @@ with each device's fingers merged), and the sequencer through d_cosim in every c
 over the corners; a mismatch row gives its statistic as typical. A row that is not met says so in the status
 column, and signoff/pending gives its best figure and the reason.
 
+In short, on that run: the square law holds within 1.15 dB from 3 to 30 mV at every corner (worst at ss_cold),
+and the model's within 1.06 dB from 1.5 to 30 mV and 1.10 dB over 32 dB, agreeing with the transistors within 0.11
+dB at 20 mV. Every 10 mV echo fires and no silent frame does, at every corner and in 16 mismatch samples. The
+gating leak is 5.7% at most, S11 -14.0 dB at worst, the gain 12.9 to 16.0 dB, and the power 9.15 mW at tt. Five
+rows are not met, all at the slow corners or in the noise: the detect margin (6.75 mV at ss_hot against 7.5 mV),
+the conversion spread at 10 and 30 mV (ss_hot low), the noise budget (5.04 mV at ff_hot against 2.5 mV),
+detection with supply ripple at ss_hot, and the core's own square law at ss_cold (1.51 dB against 1.5 dB, a dip
+at 18.9 mV where the comparator's input device on vint turns off). signoff/pending gives the cause of each.
+
 .. include:: datasheet_rows.rst
 
 Integrator noise is an estimate, not a simulation of noise in the time domain: ngspice's devices are silent in
 transient, so the noise bench adds two parts from .noise, the noise that the window integrates and the noise
 that auto-zero freezes on the coupling capacitors when it ends. Comparator offset is quoted untrimmed, as the
-sigma of 30 mismatch samples at tt. The detection and false-alarm probabilities that these imply are in
-doc/detection_probability.rst.
+sigma of 30 mismatch samples at tt (1.14 mV). The detection and false-alarm probabilities that these imply, on
+the model's curves, are in doc/detection_probability.rst: a 10 mV echo is detected in 0.90 of frames at ss_hot
+and almost always elsewhere, and a silent frame fires with a probability of 2e-6 (ss_cold) to 1.5e-3 (ff_hot).
 
 Curves
 ------

@@ -1,4 +1,4 @@
-# CPU cost of a signoff run by bench: tclsh scripts/ci_cost.tcl FOLDER... (each a build/signoff/NAME of a whole run)
+# Cost of a signoff run by bench, from each run's start and end: tclsh scripts/ci_cost.tcl FOLDER... (each a build/signoff/NAME of a whole run)
 
 namespace eval cost {}
 
@@ -18,7 +18,7 @@ proc cost::runs {folder} {
         if {$seconds < 0} {
             error "$log is older than its command file"
         }
-        lappend runs [list [cost::group $folder $command] $seconds]
+        lappend runs [list [cost::group $folder $command] $seconds [file dirname $command]]
     }
     if {![llength $runs]} {
         error "no runs under $folder"
@@ -53,23 +53,19 @@ proc cost::group {folder command} {
     return [lindex $parts 0]
 }
 
-# per group: runs, longest minutes a run, CPU-minutes
+# per group: runs (folders), the longest run in minutes and the minutes of all its runs; the logs of one folder
+# (a deck and its post script, a command's own decks) make one run
 proc cost::table {runs} {
-    set groups [dict create]
+    set folders [dict create]
     foreach run $runs {
-        lassign $run group seconds
-        dict update groups $group entry {
-            if {![info exists entry]} {
-                set entry {0 0 0}
-            }
-            lassign $entry count longest total
-            set entry [list [incr count] [expr {max($longest, $seconds)}] [expr {$total + $seconds}]]
-        }
+        lassign $run group seconds folder
+        dict set folders $group $folder [expr {[dict exists $folders $group $folder] ? [dict get $folders $group $folder] + $seconds : $seconds}]
     }
     set rows {}
-    dict for {group entry} $groups {
-        lassign $entry count longest total
-        lappend rows [list $group $count [expr {$longest / 60.0}] [expr {$total / 60.0}]]
+    dict for {group times} $folders {
+        set seconds [dict values $times]
+        lappend rows [list $group [llength $seconds] [expr {[tcl::mathfunc::max {*}$seconds] / 60.0}] \
+            [expr {[tcl::mathop::+ {*}$seconds] / 60.0}]]
     }
     return [lsort -real -decreasing -index 3 $rows]
 }
@@ -83,7 +79,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     foreach folder $argv {
         lappend runs {*}[cost::runs $folder]
     }
-    puts "| Bench | Runs | Longest run (min) | CPU-minutes |"
+    puts "| Bench | Runs | Longest run (min) | Minutes, all runs |"
     puts "|---|---|---|---|"
     set sum 0.0
     foreach row [cost::table $runs] {
@@ -91,5 +87,5 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         puts [format "| %s | %d | %.1f | %.1f |" $group $count $longest $total]
         set sum [expr {$sum + $total}]
     }
-    puts [format "| total | %d | | %.1f |" [llength $runs] $sum]
+    puts [format "| total | | | %.1f |" $sum]
 }

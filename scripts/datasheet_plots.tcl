@@ -143,8 +143,8 @@ proc plots::margin {run out work} {
     write_data $work/margin.dat $blocks
     set script [header $out/margin.png "Margin of vint over the threshold against echo amplitude"]
     append script "set logscale x\nset xlabel 'echo amplitude at rf_in (mV peak)'\nset ylabel 'vint - vth before the strobe (mV)'\n"
-    append script "set yrange \[-20:100\]\nset arrow from 3,7.5 to 30,7.5 nohead lw 2 lc rgb 'red'\n"
-    append script "set label '7.5 mV (3 sigma of the budgeted noise)' at 3.2,10 tc rgb 'red'\n"
+    append script "set xrange \[2.5:35\]\nset yrange \[-20:100\]\nset arrow from 3,7.5 to 30,7.5 nohead lw 2 lc rgb 'red'\n"
+    append script "set label '7.5 mV (3 sigma of the budgeted noise)' at 3.2,12 tc rgb 'red'\n"
     set parts {}
     foreach corner $corners {
         set index [lsearch $corners $corner]

@@ -2,6 +2,7 @@
 # Run from the root of the clone that ran `make check`; it reads signoff/*.toml and build/signoff/NAME/.
 
 package require json
+package require csv
 
 namespace eval rows {
     variable corners {tt ss_cold ss_hot ff_cold ff_hot}
@@ -53,7 +54,7 @@ proc rows::values {path} {
     }
     set values [dict create]
     foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
+        set fields [csv::split $line]
         if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
             error "$path: unparsed line '$line'"
         }
@@ -144,24 +145,37 @@ proc rows::limit {spec} {
     return [join $parts ", "]
 }
 
-proc rows::status {spec verdicts pending config} {
+# a stretch row gates nothing and is no item of the spec check, so its figures are held to its bounds here
+proc rows::status {spec verdicts pending config spread} {
     set name [dict get $spec name]
     if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
-        set word "stretch"
-    } else {
-        set word "met"
+        lassign $spread least typical largest
+        if {$least eq {} && $largest eq {}} {
+            set least $typical
+            set largest $typical
+        }
+        if {$least eq {}} {
+            return "stretch, not run"
+        }
+        if {![dict exists $spec min] && ![dict exists $spec max]} {
+            return "quoted"
+        }
+        if {([dict exists $spec min] && $least < [dict get $spec min]) || ([dict exists $spec max] && $largest > [dict get $spec max])} {
+            return "stretch, missed"
+        }
+        return "stretch, met"
     }
     if {![dict exists $verdicts $name]} {
         return "not run"
     }
     lassign [dict get $verdicts $name] status
-    if {$status ne "pass"} {
-        set word "unmet"
-        if {[lsearch -glob $pending "$config:spec:$name *"] >= 0} {
-            set word "unmet (pending)"
-        }
+    if {$status eq "pass"} {
+        return "met"
     }
-    return $word
+    if {[lsearch -glob $pending "$config:spec:$name *"] >= 0} {
+        return "unmet (pending)"
+    }
+    return "unmet"
 }
 
 proc rows::table {configs pending} {
@@ -175,12 +189,12 @@ proc rows::table {configs pending} {
         foreach file $files {
             foreach spec [specs $file] {
                 set name [dict get $spec name]
-                lassign [expr {[dict exists $values $name] ? [spread [dict get $values $name]] : {{} {} {}}}] \
-                    least typical largest
+                set figures [expr {[dict exists $values $name] ? [spread [dict get $values $name]] : {{} {} {}}}]
+                lassign $figures least typical largest
                 set about [expr {[dict exists $spec about] ? [dict get $spec about] : ""}]
                 lappend lines "   * - $name" "     - $about" "     - [limit $spec]" "     - [number $least]" \
                     "     - [number $typical]" "     - [number $largest]" \
-                    "     - [status $spec $verdicts $pending $config]" "     - [netlist [dict get $spec figure]]"
+                    "     - [status $spec $verdicts $pending $config $figures]" "     - [netlist [dict get $spec figure]]"
             }
         }
     }

@@ -28,6 +28,19 @@ test rows-limit {both bounds with their unit} -body {
     list [rows::limit {min 12 unit dB}] [rows::limit {min -3 max 3 unit mV}] [rows::limit {}]
 } -result {{at least 12 dB} {at least -3 mV, at most 3 mV} quoted}
 
+test rows-stretch {a stretch row is held to its bounds here, either way} -body {
+    set spec {name noise_figure max 4.5 stretch true}
+    list [rows::status $spec {} {} radar_rx {2.9 3.3 3.9}] [rows::status $spec {} {} radar_rx {2.9 3.3 4.6}] \
+        [rows::status {name integrator_noise stretch true} {} {} radar_rx {3093 4091 5039}]
+} -result {{stretch, met} {stretch, missed} quoted}
+
+test rows-pending {an unmet row on the pending list says so} -body {
+    set verdicts [dict create detect_margin {fail {6.75 mV}} power {pass {9.15 mW}}]
+    set pending [list "radar_rx:spec:detect_margin        unmet at ss_hot"]
+    list [rows::status {name detect_margin} $verdicts $pending radar_rx {}] [rows::status {name power} $verdicts $pending radar_rx {}] \
+        [rows::status {name gating} $verdicts $pending radar_rx {}]
+} -result {{unmet (pending)} met {not run}}
+
 test rows-garbled {a value that is not a number fails} -body {
     rows::values [file join $here cases values_garbled.csv]
 } -returnCodes error -match glob -result {*unparsed line*}
