@@ -1417,6 +1417,16 @@ Cost of each bench, and what is left
    iterations, not the matrix, take the time. Neither slower nor breakpoint-free clock edges helped (above), so
    none of the settings tried here takes much more out of the chain benches.
 
+CI still over its budget
+   The clean-clone run of ``.ci/run`` at 6c79aae, with the cuts above, the model bench and its planted fault,
+   took 45 min 7 s of wall time for ``make check`` on 8 cores and 295.4 CPU-minutes by the shell's ``times``,
+   against 240. The two configurations run side by side, so up to 16 runs shared the 8 cores, and a detect run
+   took up to 9.0 minutes of wall time against 3.9 run alone. The CPU time itself also rose under the full load:
+   the benches that make up 176 CPU-minutes when timed one to three at a time, with the model bench and its fault
+   (about 15 minutes each run alone) and the builds, flow, DRC and LVS, came to 295 in CI. Detect, whose 21 runs
+   of 16 frames the locked rows fix, is half of it, and within a frame the 48 clock edges hold most of the time
+   points. The budget stays open in signoff/pending (ci_budget) with this figure.
+
 Model
 -----
 

@@ -248,7 +248,8 @@ D16 concern the rebuilt core and the I/Q pair, and are covered when those are bu
        window from 2.0 to 1.6 ns, overload and power lost a frame that no row needs, and the offset bench bisects
        the trip point in one stopped transient (26 s a run against 71 s, agreeing with the ramp within 0.055 mV
        on 29 of 30 samples). CI prints its CPU time, and README keeps the cost of each bench.
-     - .ci/run (wall time and CPU-minutes of make check); make ci-cost; the design notes, CI time
+     - .ci/run (wall time and CPU-minutes of make check); make ci-cost; the design notes, CI time. Still open:
+       the clean-clone run at 6c79aae took 295.4 CPU-minutes (signoff/pending, ci_budget)
    * - D2
      - A model characterised on the core leaves' schematics would carry 2.6 to 2.8 dB more conversion than the
        extracted core and miss the 1 dB agreement row at every corner.
