@@ -19,9 +19,10 @@ the datasheet, because breathing echoes swing widely with distance and posture.
 ## Results
 
 doc/datasheet.rst is the channel's datasheet: operation, pins, timing, every row with its least, typical and largest
-figure and the netlist it comes from, and the main curves. Every figure below and in the datasheet comes from one
-run of `.ci/run` on a clean clone of commit 6c79aae, which ran `signoff run` on signoff/radar_rx.toml and
-signoff/rx_core.toml. The commits after it change documents, signoff/pending's own rows (ci_budget) and the scripts
+figure and the netlist it comes from, and the main curves. Every figure below, and the datasheet's table and its
+curves but two, come from one run of `.ci/run` on a clean clone of commit 6c79aae, which ran `signoff run` on
+signoff/radar_rx.toml and signoff/rx_core.toml; the datasheet's power and noise by block come from `make
+datasheet-runs` in that clone afterwards. The commits after it change documents, signoff/pending's own rows (ci_budget) and the scripts
 that write the datasheet and the cost table (scripts/ci_cost.tcl, datasheet_rows.tcl, datasheet_plots.tcl) with
 their tests; CI was not run again on them. The LNA and the bias block are simulated from their schematics and the
 core (squarer, integrator and comparator) from its extracted layout: Magic's capacitance-only extraction with each
