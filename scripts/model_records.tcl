@@ -112,6 +112,15 @@ proc records::table {header rows} {
     return [join $lines "\n"]
 }
 
+# a titled list for a record, one line an item
+proc records::items {title lines} {
+    set text "\n$title:\n\n"
+    foreach line $lines {
+        append text "- $line\n"
+    }
+    return $text
+}
+
 proc records::square_law {folder doc command log} {
     variable corners
     set curves [dict create]
@@ -162,20 +171,14 @@ proc records::square_law {folder doc command log} {
         append text [table {Corner "Error 1.5 to 30 mV (dB)" "Error 0.75 to 30 mV (dB)" "Model against chain at 20 mV (dB)" "Zero frame (mV)"} $rows] "\n"
     }
     if {[llength $missing]} {
-        append text "\nMissing from this record:\n\n"
-        foreach line $missing {
-            append text "- $line\n"
-        }
+        append text [items "Missing from this record" $missing]
     }
     if {$log ne "" && [file readable $log]} {
         set stream [open $log r]
         set verdicts [lsearch -all -inline -regexp [split [read $stream] "\n"] {^row model_}]
         close $stream
         if {[llength $verdicts]} {
-            append text "\nsignoff's verdicts in that run:\n\n"
-            foreach line $verdicts {
-                append text "- $line\n"
-            }
+            append text [items "signoff's verdicts in that run" $verdicts]
         }
     }
     write $doc $text
@@ -350,15 +353,9 @@ proc records::detection {folders doc command} {
             }
         }
     }
-    append text "\nInputs:\n\n"
-    foreach line $sources {
-        append text "- $line\n"
-    }
+    append text [items Inputs $sources]
     if {[llength $missing]} {
-        append text "\nMissing, so this record is incomplete:\n\n"
-        foreach line $missing {
-            append text "- $line\n"
-        }
+        append text [items "Missing, so this record is incomplete" $missing]
     }
     write $doc $text
     if {[llength $missing]} {
