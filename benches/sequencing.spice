@@ -21,9 +21,17 @@ vdelay3 delay3 0 {vdd*floor(delay_code/8)}
 vdelay2 delay2 0 {vdd*(floor(delay_code/4) - 2*floor(delay_code/8))}
 vdelay1 delay1 0 {vdd*(floor(delay_code/2) - 2*floor(delay_code/4))}
 vdelay0 delay0 0 {vdd*(delay_code - 2*floor(delay_code/2))}
-vwidth2 width2 0 {vdd*floor(width_code/4)}
-vwidth1 width1 0 {vdd*(floor(width_code/2) - 2*floor(width_code/4))}
-vwidth0 width0 0 {vdd*(width_code - 2*floor(width_code/2))}
+
+* a deck may change the width code once: later_width_code holds from later_width_at on; such a deck sets both
+* after including this file, because the last .param of a name holds throughout the deck
+.param later_width_code=width_code later_width_at=1
+.func code_bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+vwidth2 width2 0 pwl(0 {vdd*code_bit(width_code, 4)} {later_width_at} {vdd*code_bit(width_code, 4)}
++ {later_width_at + 50p} {vdd*code_bit(later_width_code, 4)})
+vwidth1 width1 0 pwl(0 {vdd*code_bit(width_code, 2)} {later_width_at} {vdd*code_bit(width_code, 2)}
++ {later_width_at + 50p} {vdd*code_bit(later_width_code, 2)})
+vwidth0 width0 0 pwl(0 {vdd*code_bit(width_code, 1)} {later_width_at} {vdd*code_bit(width_code, 1)}
++ {later_width_at + 50p} {vdd*code_bit(later_width_code, 1)})
 
 * tx of frame k reaches the channel 18.76 ns + k * 48 ns into the run; an echo is a 1.5 ns (FWHM) burst centred
 * delay after tx, and its window is 1 within about 1.3 ns of the centre and 0 beyond 1.9 ns

@@ -685,6 +685,33 @@ Chain benches took ten minutes a run and read weak echoes low
    up to +0.33 mV (detect silent_mv at tt -0.17 to +0.13 mV, gating memory_mv at ff_cold -2.71 to -2.37 mV), which
    would flatter the frame-memory and pedestal rows, so reltol stays at 1e-4.
 
+Echoes late in the gate lost their charge's tail
+   Every chain bench put its echo 1.3 ns after the gate opens or at the gate's centre, with W = 2. The positions
+   bench (``benches/positions.sp``, row detection_positions) places 10 mV echoes centred 2.75, 4.0, 5.0 and 5.25 ns
+   after tx in the 2 to 6 ns gate of D = 1, W = 2, and one at 3.0 ns in the 2 to 4 ns gate of W = 1, each group
+   followed by a silent frame. On the extracted core at 0dca26a (``signoff sim signoff/radar_rx.toml positions
+   --corner CORNER``), vint - vrst in mV, with the frames that did not fire marked:
+
+   ========  ========  ========  ========  ========  ==========
+   corner    2.75 ns   4.0 ns    5.0 ns    5.25 ns   W = 1, 3.0
+   ========  ========  ========  ========  ========  ==========
+   tt        39.5      39.7      31.3      25.3      31.0
+   ss_cold   28.5      28.6      22.1      18.0      21.9
+   ss_hot    21.8      21.4      15.4 (x)  12.2 (x)  15.4 (x)
+   ff_cold   57.6      58.3      48.3      40.0      47.8
+   ff_hot    39.8      39.8      31.0      25.1      30.6
+   ========  ========  ========  ========  ========  ==========
+
+   A copy of the same deck with the integrator's inner nets saved shows where the charge goes. At ss_hot the held
+   gates follow the squared envelope 0.2 ns behind the echo's centre, but half the echo's charge has reached vint
+   only 0.9 ns after the centre and 95% of it 1.8 ns after; at tt 0.7 and 1.6 ns. The steering switches close 0.2
+   (tt) to 0.3 ns (ss_hot) after the gate's tabulated end, so an echo in the last 1.5 ns of the gate sends the tail
+   of its charge to the dump node. The lag is the transconductor's own: a scratch .ac deck on the noise bench's fixture, from its gates to vint in the
+   integrating state gives an excess delay (phase slope at 100 MHz, beyond the integrator's -90 degrees) of 0.50 ns
+   at ff_cold, 0.58 at tt, 0.60 at ff_hot, 0.69 at ss_cold and 0.73 at ss_hot. At 250 MHz the pair's drains dl and
+   dr lag by 27 to 36 degrees (the NMOS mirrors' 32/0.8 um gates and 130 fF of wiring each) and the PMOS mirror's
+   gate pm by another 34 degrees on the path that crosses it.
+
 Drawn core
 ----------
 

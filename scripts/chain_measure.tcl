@@ -176,6 +176,26 @@ proc chain::detect {frames pulses} {
         silent_mv [expr {1e3 * [tcl::mathfunc::max {*}$silent]}]]
 }
 
+# each echo frame's vint above the threshold and above vrst, in mV, named by the frame's place in the run
+proc chain::echo_frames {frames pulses} {
+    if {[llength $frames] != [llength $pulses]} {
+        error "[llength $frames] frames measured for [llength $pulses] planned"
+    }
+    set figures [dict create]
+    set index 0
+    foreach frame $frames pulse $pulses {
+        if {$pulse} {
+            dict set figures margin_${index}_mv [expr {1e3 * [dict get $frame over_threshold]}]
+            dict set figures echo_${index}_mv [expr {1e3 * [dict get $frame over_reset]}]
+        }
+        incr index
+    }
+    if {![dict size $figures]} {
+        error "no echo frames to report"
+    }
+    return $figures
+}
+
 # square law: signed deviation in dB of each output above the zero frame from a least-squares fit of slope 2
 proc chain::square_law_deviations {amplitudes outputs zero} {
     if {[llength $amplitudes] != [llength $outputs] || [llength $amplitudes] < 2} {

@@ -33,6 +33,17 @@ switch -- $bench {
             puts "no frame fired with a rising dout, so strobe_to_dout_ps is not given"
         }
     }
+    positions {
+        # W = 2: four echoes across the gate, silent; W = 1: an echo at the gate's centre, silent
+        set pulses {1 1 1 1 0 1 0}
+        set frames [chain::frames $table $vdd [llength $pulses]]
+        dict for {name value} [chain::detect $frames $pulses] {
+            figure $name $value
+        }
+        dict for {name value} [chain::echo_frames $frames $pulses] {
+            figure $name $value
+        }
+    }
     overload {
         # the 100 mV echo, then the 10 mV echo and the silent frame that are judged
         set frames [chain::frames $table $vdd 3]

@@ -102,6 +102,28 @@ test detect-plan-mismatch {frames and plan of different lengths fail} -body {
     chain::detect [list [dict create over_threshold 0 over_reset 0 hit 0]] {1 0}
 } -returnCodes error -match glob -result {1 frames measured for 2 planned}
 
+# each echo frame on its own
+
+test echo-frames-known {each echo frame is named by its place, in mV; silent frames give none} -body {
+    set table [chain::read_table [file join $cases two_frames.txt] $columns]
+    set figures [chain::echo_frames [chain::frames $table 1.2 2] {1 0}]
+    list [dict keys $figures] [near [dict get $figures margin_0_mv] 35.0 1e-6] [near [dict get $figures echo_0_mv] 50.0 1e-6]
+} -result {{margin_0_mv echo_0_mv} 1 1}
+
+test echo-frames-second {the second frame as the echo takes its own values and index} -body {
+    set table [chain::read_table [file join $cases two_frames.txt] $columns]
+    set figures [chain::echo_frames [chain::frames $table 1.2 2] {0 1}]
+    list [dict keys $figures] [near [dict get $figures margin_1_mv] -13.0 1e-6] [near [dict get $figures echo_1_mv] 1.0 1e-6]
+} -result {{margin_1_mv echo_1_mv} 1 1}
+
+test echo-frames-mismatch {frames and plan of different lengths fail} -body {
+    chain::echo_frames [list [dict create over_threshold 0 over_reset 0 hit 0]] {1 0}
+} -returnCodes error -match glob -result {1 frames measured for 2 planned}
+
+test echo-frames-none {a plan without echoes fails} -body {
+    chain::echo_frames [list [dict create over_threshold 0 over_reset 0 hit 0]] {0}
+} -returnCodes error -result {no echo frames to report}
+
 # square law
 
 test square-law-exact {an exact square law fits with no error, after the zero frame is taken off} -body {

@@ -92,6 +92,7 @@ runs shared the 8 cores, so these are wall minutes and add up to more than the C
 | gating | 5 | 3.5 | 16.9 |
 | ripple | 5 | 3.5 | 16.8 |
 | overload | 5 | 1.4 | 6.5 |
+| positions (not yet in a CI run: five `signoff sim` runs side by side before it landed) | 5 | 2.3 | 10.8 |
 | flow | 1 | 4.7 | 4.7 |
 | fault startup_gate_grounded | 6 | 0.9 | 2.5 |
 | startup | 5 | 0.4 | 1.6 |
