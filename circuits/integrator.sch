@@ -30,9 +30,9 @@ T {115 uA} 2630 -470 0 0 0.2 0.2 {}
 T {115 uA} 2920 -470 0 0 0.2 0.2 {}
 T {M1 and M2 40/0.13, input pair, moderate inversion for speed} 2500 -740 0 0 0.2 0.2 {}
 T {R2 rhigh 8/1.2, degeneration, halved after extraction to make up for the wiring on o and vint, its -2300 ppm/K raises Gm when hot, wide for matching} 2500 -710 0 0 0.2 0.2 {}
-T {M35, M36, M37, M24 48/0.3 and M3, M4, M5 32/0.8, wide-swing cascode mirrors, long for matching and low noise} 2300 200 0 0 0.2 0.2 {}
+T {M35, M36, M37, M24 48/0.3 and M3, M4, M5 16/0.4, wide-swing cascode mirrors, short so that their gates set little lag} 2300 200 0 0 0.2 0.2 {}
 T {M6, M7, M38, M25 80/0.2, wide PMOS mirror for swing at 1.08 V} 3100 -770 0 0 0.2 0.2 {}
-T {M8 32.75/0.8, 2% wider than M5, trims the offset from the unequal cascode drains} 3100 200 0 0 0.2 0.2 {}
+T {M8 16.4/0.4, 2.5% wider than M5, trims the offset from the unequal cascode drains} 3100 200 0 0 0.2 0.2 {}
 T {118 uA} 2330 -470 0 0 0.2 0.2 {}
 T {118 uA} 3230 -470 0 0 0.2 0.2 {}
 T {M44 and M45 2/0.13 with C9 26 um: 1 pF on o while it auto-zeroes,} 3380 180 0 0 0.2 0.2 {}
@@ -340,9 +340,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -100 0 0 {name=M35 l=0.3u w=48u ng=24 m=1 mo
 C {devices/lab_pin.sym} 2620 -100 0 1 {name=l41 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -100 0 1 {name=M36 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 -100 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=M3 l=0.8u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=M3 l=0.4u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 100 0 1 {name=l43 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 1 {name=M4 l=0.8u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 1 {name=M4 l=0.4u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2980 100 0 0 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 2580 -520 0 0 {name=l45 lab=ib_int}
 C {devices/lab_pin.sym} 3020 -520 0 1 {name=l46 lab=ib_int}
@@ -360,7 +360,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -320 0 1 {name=M38 l=0.2u w=80u ng=40 m=1 mo
 C {devices/lab_pin.sym} 2380 -320 0 0 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 1 {name=M37 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -100 0 0 {name=l57 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 1 {name=M5 l=0.8u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 1 {name=M5 l=0.4u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 100 0 0 {name=l58 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -520 0 0 {name=M7 l=0.2u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -520 0 1 {name=l59 lab=vdd}
@@ -368,7 +368,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -320 0 0 {name=M25 l=0.2u w=80u ng=40 m=1 mo
 C {devices/lab_pin.sym} 3220 -320 0 1 {name=l60 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -100 0 0 {name=M24 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -100 0 1 {name=l61 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=M8 l=0.8u w=32.75u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=M8 l=0.4u w=16.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 100 0 1 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 2420 -320 0 1 {name=l63 lab=vcp}
 C {devices/lab_pin.sym} 3180 -320 0 0 {name=l64 lab=vcp}

@@ -31,9 +31,14 @@ xrst_p rst_p rst_n rst_sw_b vdd vss sg13g2_nor2_1
 xrst_q rst_q rst_in rst_sw vdd vss sg13g2_nor2_1
 xrst_pd rst_sw rst_p vdd vss sg13g2_buf_2
 xrst_qd rst_sw_b rst_q vdd vss sg13g2_buf_2
-xgate_n gate_n gate vdd vss sg13g2_inv_1
+* the gate opens with the sequencer's gate and closes one delay cell after it (about 0.4 ns at tt, 0.6 ns at
+* ss_hot), because the transconductor's output lags its gates and a late echo's charge must reach vint before the
+* steering switches turn it to the dump node
+xgate_delay gate_delayed gate vdd vss sg13g2_dlygate4sd3_1
+xgate_hold gate_late gate gate_delayed vdd vss sg13g2_or2_1
+xgate_n gate_n gate_late vdd vss sg13g2_inv_1
 xgate_p gate_p gate_n gate_sw_b vdd vss sg13g2_nor2_1
-xgate_q gate_q gate gate_sw vdd vss sg13g2_nor2_1
+xgate_q gate_q gate_late gate_sw vdd vss sg13g2_nor2_1
 xgate_pd gate_sw gate_p vdd vss sg13g2_buf_2
 xgate_qd gate_sw_b gate_q vdd vss sg13g2_buf_2
 xstrobe strobe_sw strobe vdd vss sg13g2_buf_4

@@ -95,7 +95,8 @@ Mirrors in triode at ss_cold
 
 NMOS mirrors dominated the transconductor's offset
    The 48 um by 0.3 um mirrors had about twice the gm of the degenerated input pair, so their threshold mismatch was
-   multiplied. 32 um by 0.8 um mirrors halve the output offset's spread and also lower their noise.
+   multiplied. 32 um by 0.8 um mirrors halved the output offset's spread and lowered their noise. They are now
+   16 by 0.4 um, for speed (Echoes late in the gate lost their charge's tail, under Chain).
 
 Injection when the gate closes
    The 6.5 um PMOS steering device overcompensated and put +8.8 mV on vint at tt. It is now 4 um.
@@ -689,8 +690,9 @@ Echoes late in the gate lost their charge's tail
    Every chain bench put its echo 1.3 ns after the gate opens or at the gate's centre, with W = 2. The positions
    bench (``benches/positions.sp``, row detection_positions) places 10 mV echoes centred 2.75, 4.0, 5.0 and 5.25 ns
    after tx in the 2 to 6 ns gate of D = 1, W = 2, and one at 3.0 ns in the 2 to 4 ns gate of W = 1, each group
-   followed by a silent frame. On the extracted core at 0dca26a (``signoff sim signoff/radar_rx.toml positions
-   --corner CORNER``), vint - vrst in mV, with the frames that did not fire marked:
+   followed by a silent frame. Each echo's half-amplitude span (centre +- 0.75 ns) lies inside its gate. On the
+   extracted core at 0dca26a (``signoff sim signoff/radar_rx.toml positions --corner CORNER``), vint - vrst in mV,
+   with the frames that did not fire marked:
 
    ========  ========  ========  ========  ========  ==========
    corner    2.75 ns   4.0 ns    5.0 ns    5.25 ns   W = 1, 3.0
@@ -702,15 +704,68 @@ Echoes late in the gate lost their charge's tail
    ff_hot    39.8      39.8      31.0      25.1      30.6
    ========  ========  ========  ========  ========  ==========
 
-   A copy of the same deck with the integrator's inner nets saved shows where the charge goes. At ss_hot the held
-   gates follow the squared envelope 0.2 ns behind the echo's centre, but half the echo's charge has reached vint
-   only 0.9 ns after the centre and 95% of it 1.8 ns after; at tt 0.7 and 1.6 ns. The steering switches close 0.2
-   (tt) to 0.3 ns (ss_hot) after the gate's tabulated end, so an echo in the last 1.5 ns of the gate sends the tail
-   of its charge to the dump node. The lag is the transconductor's own: a scratch .ac deck on the noise bench's fixture, from its gates to vint in the
-   integrating state gives an excess delay (phase slope at 100 MHz, beyond the integrator's -90 degrees) of 0.50 ns
-   at ff_cold, 0.58 at tt, 0.60 at ff_hot, 0.69 at ss_cold and 0.73 at ss_hot. At 250 MHz the pair's drains dl and
-   dr lag by 27 to 36 degrees (the NMOS mirrors' 32/0.8 um gates and 130 fF of wiring each) and the PMOS mirror's
-   gate pm by another 34 degrees on the path that crosses it.
+   A copy of the deck with the integrator's inner nets saved shows where the charge went. At ss_hot the held gates
+   follow the squared envelope 0.2 ns behind the echo's centre, but half the echo's charge reached vint only 0.9 ns
+   after the centre and 95% of it 1.8 ns after (tt 0.7 and 1.6 ns), while the steering switches closed 0.2 (tt) to
+   0.3 ns (ss_hot) after the gate's tabulated end. An echo in the last 1.5 ns of the gate sent the tail of its
+   charge to the dump node. The lag is the transconductor's own. A scratch .ac deck on the noise bench's fixture,
+   from its gates to vint in the integrating state, gave an excess delay (phase slope at 100 MHz beyond the
+   integrator's -90 degrees) of 0.50 ns at ff_cold, 0.58 at tt, 0.60 at ff_hot, 0.69 at ss_cold and 0.73 at
+   ss_hot. At 250 MHz the pair's drains dl and dr lagged by 27 to 36 degrees, because each carried the gates of two
+   32/0.8 um NMOS mirrors and 130 fF of wiring, and the PMOS mirror's gate pm by another 34 degrees on the path that
+   crosses it.
+
+   Two changes mend it, one at each end of the lag. The NMOS mirrors M3, M4, M5 and M8 are now 16/0.4 um (W/L and
+   current unchanged, a quarter of the gate area, and 105 to 108 fF of wiring on dl and dr instead of 128 to 131),
+   which brings the excess delay to 0.34 ns at ff_cold, 0.40 at tt and ff_hot, 0.49 at ss_cold and 0.50 at ss_hot.
+   And the window at the switches now closes one kit delay cell after the sequencer's gate falls, while it still
+   opens with the gate: in rx_drivers the gate passes through an OR2 of itself and its copy through
+   sg13g2_dlygate4sd3_1. At ss_hot half an echo's charge now reaches vint 0.68 ns after its centre and 95% of it
+   1.58 ns after (tt 0.52 and 1.34 ns, ff_cold 0.44 and 1.20 ns). Taking the window at the switches from the
+   midpoints of the NMOS and PMOS edges, it runs 2.37 to 6.79 ns after tx at tt for D = 1, W = 2, 2.60 to 7.25 ns
+   at ss_hot and 2.24 to 6.54 ns at ff_cold: 4.3 to 4.7 ns long where it was about 4.0. The noise bench and the
+   datasheet's noise by block now weight a 4.4 ns window (tt's), which raised the estimate by about 7%. The
+   positions bench on the layout that make extract now draws:
+
+   ========  ========  ========  ========  ========  ==========  ==========
+   corner    2.75 ns   4.0 ns    5.0 ns    5.25 ns   W = 1, 3.0  least/most
+   ========  ========  ========  ========  ========  ==========  ==========
+   tt        38.1      39.3      39.1      37.7      38.8        0.959
+   ss_cold   27.0      28.0      28.3      27.8      28.0        0.953
+   ss_hot    21.0      21.6      21.6      21.1      21.4        0.972
+   ff_cold   55.7      57.6      56.7      54.1      56.3        0.939
+   ff_hot    38.9      40.2      39.5      37.7      39.1        0.938
+   ========  ========  ========  ========  ========  ==========  ==========
+
+   Every echo fires at every corner, the least margin over vth being 6.0 mV (ss_hot, 2.75 ns). An echo whose
+   half-amplitude span just fits the gate has 4.8% of its squared envelope beyond that edge, so an ideal window on
+   the gate's tabulated edges would read 0.952 for the 2.75 and 5.25 ns echoes. At the fast corners the 5.25 ns
+   echo still loses about 1.5% more than that. Holding the window open by two cells (sd3 and sd2) brought the fast
+   corners to 0.966 and 0.967, but it lengthens the window by another 0.2 ns at tt and 0.25 ns at ss_hot, where
+   the margin is smallest and every extra ns of window adds noise, so we kept one cell.
+
+   Other placements, run on the same bench before this one: shifting both edges by two cells (sd3 and sd2, 0.55
+   ns at tt and 0.83 ns at ss_hot) with the old mirrors fired every echo but read 0.86 of the best position at
+   ff_hot and 0.89 at ff_cold, because a logic delay grows towards the slow corners faster than the transconductor's
+   lag (from tt to ss_hot the two cells went from 0.55 to 0.83 ns, the lag from 0.58 to 0.73 ns); both edges by one sd3 cell with the old mirrors read 0.85 at tt and 0.86
+   at ss_hot; both edges by two sd3 cells 0.84 at the 2.75 ns echo at ss_hot; and both edges by one sd3 cell with
+   the new mirrors 0.92 to 0.94, the head of the 2.75 ns echo lost at the slow corners and the tail of the 5.25 ns
+   one at the fast corners.
+
+   The same changes moved other figures (single runs at the named corners, extracted core). The detect bench's 3.3
+   ns echo at ss_hot gives 21.2 mV instead of 21.7 (margin 6.22 against 6.75 mV): at ss_hot echoes early in the
+   gate give 2 to 4% less than before (21.0 against 21.8 mV at 2.75 ns) and echoes from 4 ns on a little more.
+   Opening the window earlier, with the OR folded into the driver's NOR gates (a NOR2 in place of the inverter and
+   a NOR3 in place of the NOR2), gave 6.26 mV but cost the tail at tt and ff_cold (least/most 0.946 and 0.927),
+   so we kept the OR. The gating leak is 3.3 to 4.6% (ss_cold to ff_hot; it was up to 5.7%). The
+   auto-zero loop's phase margin rose from 70.5 to 79 degrees at ff_hot. The drift over 16 mismatch samples at tt
+   (silent_mv) is 0.68 mV sigma against 0.35 before, since each mirror device has a quarter of the area. The
+   core's square law at ss_cold went from 1.514 to 0.870 dB: with the delay cell alone (both edges, old mirrors)
+   it read 1.108 dB and with the mirrors alone 1.354 dB, so the dip at 18.9 mV shrinks with the share of the
+   charge that arrives after the window closes. The dip itself (design review, D12) is still there, at -0.87 dB.
+   The headroom bench (``make headroom``'s integrator deck, schematic) gives the NMOS mirrors from 7.5 mV less Vds -
+   Vdsat (M8 at ff_cold) to 10 mV more (M3 at ff_hot) than the table under Squarer and integrator, with M8 at -15
+   mV at ss_cold against -10, and their cascodes M35 and M36 33 to 50 mV more (-72 mV at ff_hot against -105).
 
 Drawn core
 ----------

@@ -297,3 +297,21 @@ D16 concern the rebuilt core and the I/Q pair, and are covered when those are bu
      - The merge gives such a device the end diffusion of a single finger, w times 0.34 um, as its source
        junction.
      - tests/merge_fingers.test; every extracted figure rerun in CI
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - 10 mV echoes late in the gate, or centred in W = 1, missed at ss_hot: the transconductor lagged by 0.7 ns.
+     - blocks detection
+     - NMOS mirrors 16/0.4 um; the window closes one delay cell after the gate.
+     - positions (detection_positions)

@@ -923,12 +923,11 @@ proc integrator {} {
   lappend units $dummy
   integrator_group N1 n 33.0 {o 0 pm 3 nl 4 nr 5 nm 6 nc 7 dl 8 dr 9} {vcn 0} $units
 
-  # M8 takes 2.045 um fingers, the grid's nearest to 32.75u over 16.
-  set dummy {dummy 2 0.8 4 vss vss vss}
+  set dummy {dummy 2 0.4 2 vss vss vss}
   set units [list $dummy]
   foreach i {1 2} {
-    lappend units {M3 2 0.8 4 vss nl dl} {M4 2 0.8 4 vss nr dr} {M5 2 0.8 4 vss nm dl} {M8 2.045 0.8 4 vss nc dr}
-    lappend units {M8 2.045 0.8 4 vss nc dr} {M5 2 0.8 4 vss nm dl} {M4 2 0.8 4 vss nr dr} {M3 2 0.8 4 vss nl dl}
+    lappend units {M3 2 0.4 2 vss nl dl} {M4 2 0.4 2 vss nr dr} {M5 2 0.4 2 vss nm dl} {M8 2.05 0.4 2 vss nc dr}
+    lappend units {M8 2.05 0.4 2 vss nc dr} {M5 2 0.4 2 vss nm dl} {M4 2 0.4 2 vss nr dr} {M3 2 0.4 2 vss nl dl}
   }
   lappend units $dummy
   integrator_group N1 n 121.5 {nl 4 nr 5 nm 6 nc 7} {dl 1 dr 2} $units

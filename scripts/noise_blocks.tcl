@@ -2,7 +2,7 @@
 # Each source's density is weighted as the noise bench weights the total, so the blocks add up to its two parts.
 
 namespace eval noise {
-    variable window_s 4e-9
+    variable window_s 4.4e-9
     variable corner_hz [expr {1 / (2 * acos(-1) * 16e-9)}]
 }
 

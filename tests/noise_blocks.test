@@ -43,7 +43,7 @@ test noise-blocks-names {sources go to the core's leaves, the bias block or the 
 } -result {integrator comparator bias bench core}
 
 test noise-weights {the window's weight peaks at 1 / 2T, the high-pass is half at its corner} -body {
-    list [format %.4f [noise::window_weight 125e6]] [format %.4f [noise::window_weight 250e6]] \
+    list [format %.4f [noise::window_weight [expr {1 / 8.8e-9}]]] [format %.4f [noise::window_weight [expr {1 / 4.4e-9}]]] \
         [format %.4f [noise::highpass_weight $noise::corner_hz]]
 } -result {4.0000 0.0000 0.5000}
 

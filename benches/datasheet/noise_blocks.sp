@@ -16,9 +16,9 @@ alter cgate_step = 10p
 alter vgate_step pwl = [ 0 0 1n 0 1.02n 1m ]
 tran 5p 9n
 meas tran gate_before avg v(gates) from=0.5n to=0.9n
-meas tran gate_after avg v(gates) from=4n to=8n
+meas tran gate_after avg v(gates) from=4n to=8.4n
 meas tran vint_before find v(vint) at=4n
-meas tran vint_after find v(vint) at=8n
+meas tran vint_after find v(vint) at=8.4n
 let az_gain = abs((vint_after - vint_before) / (gate_after - gate_before))
 echo "az_gain = $&az_gain"
 let vdd_value = v(vdd)[0]
