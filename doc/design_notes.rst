@@ -567,6 +567,20 @@ kickback at most 0.50 mV and the decision at 1 mV overdrive at most 430 ps. vrst
 between samples. In the chain the detect bench at tt still sees no error, with 25.6 mV of margin and 468 ps from
 strobe to dout.
 
+Offset bench lost two mismatch samples to its operating point
+   After the integrator's NMOS mirrors were shortened (Echoes late in the gate lost their charge's tail, under
+   Chain), samples 13 and 29 of the 30 at tt gave no offset in CI: the operating point failed with 'timestep too
+   small'. The bench held auto-zero and reset released from the start, so the transconductor's held gates, its
+   output and the dump node had no DC path, and every run's operating point ended in ngspice's transient
+   fallback. Now auto-zero and reset are asserted at the operating point and released at 0.5 and 0.8 ns, as in a
+   frame. With that alone, three samples whose trip point lies below zero read +0.008 mV: the first strobe
+   followed the latch state of the operating point (dout high) and decided low with the input 0.5 mV above the
+   trip point. A strobe 0 at 20 mV below the range now comes first, so every strobe that counts follows a decision
+   of the comparator, and the run is 16 ns longer. The 28 samples that gave a value before read the same to the
+   last bisection step, the two lost ones 0.46 and 1.76 mV, and the sigma over 30 is 1.09 mV; kickback and
+   decision at the five corners moved by less than 1 ps and 0.001 mV (``signoff sim signoff/radar_rx.toml offset``
+   at tt with 30 samples and at the other corners without).
+
 Bias
 ----
 
