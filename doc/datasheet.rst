@@ -35,6 +35,15 @@ in the window (0.5 m is 3.3 ns, inside the window of D = 1, W = 2). Three cycles
 comparator is strobed, and two cycles later the sequencer captures its decision on hit, raises hit_valid for one
 cycle, and asserts auto-zero and reset again.
 
+An echo falls in the window when its half-amplitude span, its centre plus or minus 0.75 ns, lies between 2D and
+2(D + W) ns after tx. Every 10 mV echo that we placed in the window fires at every corner: echoes centred 2.75,
+4.0, 5.0 and 5.25 ns after tx with D = 1, W = 2 (the first and the last just inside), and one at the centre of
+W = 1. Where an echo lies changes its output little. The least of those outputs is 0.94 of the largest at the
+worst corners (ff_cold and ff_hot, the echo at 5.25 ns), where an ideal window on the gate's edges would give
+0.95. The transconductor delivers an echo's charge some 0.5 ns after the echo (0.7 ns at ss_hot), so the steering
+switches hold the window open one delay cell, about 0.4 ns (0.6 ns at ss_hot), after the gate falls. They open
+with the gate.
+
 The gate codes are written on delay[3:0] (D, 0 to 10) and width[2:0] (w, with W = w + 1, 1 or 2). They are
 latched in the last cycle of a frame, so a code written during a frame takes effect in the next one. A code
 that does not fit is clamped (D to 10, W to 2) and flagged on clamped. The first frame starts one cycle after en
@@ -43,7 +52,7 @@ rises. While rst_n or en is low, auto-zero and reset are asserted and gate, stro
 The threshold is one fixed offset above the integrator's reset level: the system supplies vth as vrst plus 15
 mV, through 1 kohm, at every corner. vrst is the integrator's own replica-derived level (0.29 to 0.53 V over the
 corners), so the threshold follows the reset level and no absolute reference is needed. A frame fires when the
-echo's integrated output exceeds 15 mV plus the comparator's offset. A 10 mV echo gives 39.7 mV at tt, and 21.8 mV
+echo's integrated output exceeds 15 mV plus the comparator's offset. A 10 mV echo gives 38.7 mV at tt, and 21.2 mV
 at ss_hot, the weakest corner.
 
 Sequencer timing, in cycles of clk from the start of a frame:
@@ -66,7 +75,7 @@ Sequencer timing, in cycles of clk from the start of a frame:
      - D = 0 to 10
    * - gate closes
      - 3 + D + W
-     - W = 1 or 2
+     - W = 1 or 2; the window at the switches closes one delay cell later
    * - strobe
      - 6 + D + W
      - three cycles after the gate closes
@@ -160,23 +169,24 @@ with each device's fingers merged), and the sequencer through d_cosim in every c
 over the corners; a mismatch row gives its statistic as typical. A row that is not met says so in the status
 column, and signoff/pending gives its best figure and the reason.
 
-In short, on that run: the square law holds within 1.15 dB from 3 to 30 mV at every corner (worst at ss_cold),
-and the model's within 1.06 dB from 1.5 to 30 mV and 1.10 dB over 32 dB, agreeing with the transistors within 0.11
-dB at 20 mV. Every 10 mV echo fires and no silent frame does, at every corner and in 16 mismatch samples. The
-gating leak is 5.7% at most, S11 -14.0 dB at worst, the gain 12.9 to 16.0 dB, and the power 9.15 mW at tt. Five
-rows are not met, all at the slow corners or in the noise: the detect margin (6.75 mV at ss_hot against 7.5 mV),
-the conversion spread at 10 and 30 mV (ss_hot low), the noise budget (5.04 mV at ff_hot against 2.5 mV),
-detection with supply ripple at ss_hot, and the core's own square law at ss_cold (1.51 dB against 1.5 dB, a dip
-at 18.9 mV where the comparator's input device on vint turns off). signoff/pending gives the cause of each.
+In short, on that run: the square law holds within 0.66 dB from 3 to 30 mV at every corner (worst at ss_cold),
+and the model's within 0.60 dB from 1.5 to 30 mV and 0.62 dB over 32 dB, agreeing with the transistors within 0.15
+dB at 20 mV. Every 10 mV echo fires and no silent frame does, at every corner and in 16 mismatch samples, and so
+does a 10 mV echo at each place we ran in the window (centred 2.75, 4.0, 5.0 and 5.25 ns after tx with D = 1,
+W = 2, and at the centre of W = 1). The gating leak is 4.6% at most, S11 -14.0 dB at worst, the gain 12.9 to 16.0 dB, and the power 9.16 mW at
+tt. The core alone holds its square law within 0.87 dB. Five rows are not met, all at the slow corners or in the
+noise: the detect margin (6.22 mV at ss_hot against 7.5 mV), the conversion spread at 10 and 30 mV (ss_hot low),
+the noise budget (5.25 mV at ff_hot against 2.5 mV) and detection with supply ripple at ss_hot. signoff/pending
+gives the cause of each.
 
 .. include:: datasheet_rows.rst
 
 Integrator noise is an estimate, not a simulation of noise in the time domain: ngspice's devices are silent in
-transient, so the noise bench adds two parts from .noise, the noise that the window integrates and the noise
-that auto-zero freezes on the coupling capacitors when it ends. Comparator offset is quoted untrimmed, as the
-sigma of 30 mismatch samples at tt (1.14 mV). The detection and false-alarm probabilities that these imply, on
-the model's curves, are in doc/detection_probability.rst: a 10 mV echo is detected in 0.90 of frames at ss_hot
-and almost always elsewhere, and a silent frame fires with a probability of 2e-6 (ss_cold) to 1.5e-3 (ff_hot).
+transient, so the noise bench adds two parts from .noise, the noise that the window integrates (over 4.4 ns, as
+long as the switches hold a W = 2 window open at tt) and the noise that auto-zero freezes on the coupling capacitors when it ends. Comparator offset is quoted untrimmed, as the
+sigma of 30 mismatch samples at tt (1.09 mV). The detection and false-alarm probabilities that these imply, on
+the model's curves, are in doc/detection_probability.rst: a 10 mV echo is detected in 0.91 of frames at ss_hot
+and almost always elsewhere, and a silent frame fires with a probability of 6e-6 (ss_cold) to 2.4e-3 (ff_hot).
 
 Curves
 ------

@@ -773,7 +773,7 @@ Echoes late in the gate lost their charge's tail
    a NOR3 in place of the NOR2), gave 6.26 mV but cost the tail at tt and ff_cold (least/most 0.946 and 0.927),
    so we kept the OR. The gating leak is 3.3 to 4.6% (ss_cold to ff_hot; it was up to 5.7%). The
    auto-zero loop's phase margin rose from 70.5 to 79 degrees at ff_hot. The drift over 16 mismatch samples at tt
-   (silent_mv) is 0.68 mV sigma against 0.35 before, since each mirror device has a quarter of the area. The
+   (silent_mv, in CI at da468e3) is 0.73 mV sigma against 0.35 before, since each mirror device has a quarter of the area. The
    core's square law at ss_cold went from 1.514 to 0.870 dB: with the delay cell alone (both edges, old mirrors)
    it read 1.108 dB and with the mirrors alone 1.354 dB, so the dip at 18.9 mV shrinks with the share of the
    charge that arrives after the window closes. The dip itself (design review, D12) is still there, at -0.87 dB.
@@ -1521,7 +1521,8 @@ CI still over its budget
    the benches that make up 176 CPU-minutes when timed one to three at a time, with the model bench and its fault
    (about 15 minutes each run alone) and the builds, flow, DRC and LVS, came to 295 in CI. Detect, whose 21 runs
    of 16 frames the locked rows fix, is half of it, and within a frame the 48 clock edges hold most of the time
-   points. The budget stays open in signoff/pending (ci_budget) with this figure.
+   points. The budget stays open in signoff/pending (ci_budget). With the positions bench (five runs of seven
+   frames) the clean-clone run at da468e3 took 51 min 16 s and 320.7 CPU-minutes.
 
 Model
 -----

@@ -249,7 +249,7 @@ D16 concern the rebuilt core and the I/Q pair, and are covered when those are bu
        the trip point in one stopped transient (26 s a run against 71 s, agreeing with the ramp within 0.055 mV
        on 29 of 30 samples). CI prints its CPU time, and README keeps the cost of each bench.
      - .ci/run (wall time and CPU-minutes of make check); make ci-cost; the design notes, CI time. Still open:
-       the clean-clone run at 6c79aae took 295.4 CPU-minutes (signoff/pending, ci_budget)
+       the clean-clone run at da468e3 took 320.7 CPU-minutes (signoff/pending, ci_budget)
    * - D2
      - A model characterised on the core leaves' schematics would carry 2.6 to 2.8 dB more conversion than the
        extracted core and miss the 1 dB agreement row at every corner.

@@ -20,44 +20,45 @@ the datasheet, because breathing echoes swing widely with distance and posture.
 
 doc/datasheet.rst is the channel's datasheet: operation, pins, timing, every row with its least, typical and largest
 figure and the netlist it comes from, and the main curves. Every figure below, and the datasheet's table and its
-curves but two, come from one run of `.ci/run` on a clean clone of commit 6c79aae, which ran `signoff run` on
+curves but two, come from one run of `.ci/run` on a clean clone of commit da468e3, which ran `signoff run` on
 signoff/radar_rx.toml and signoff/rx_core.toml; the datasheet's power and noise by block come from `make
-datasheet-runs` in that clone afterwards. The commits after it change documents, signoff/pending's own rows (ci_budget) and the scripts
-that write the datasheet and the cost table (scripts/ci_cost.tcl, datasheet_rows.tcl, datasheet_plots.tcl) with
-their tests; CI was not run again on them. The LNA and the bias block are simulated from their schematics and the
-core (squarer, integrator and comparator) from its extracted layout: Magic's capacitance-only extraction with each
-device's fingers merged (make extract), 88 transistors, 16 MIM capacitors, 27 resistor pieces and 743 wiring
-capacitors. The sequencer runs through d_cosim at the five corners (tt 1.2 V 27 C, ss_cold 1.08 V -10 C, ss_hot
-1.08 V 85 C, ff_cold 1.32 V -10 C, ff_hot 1.32 V 85 C), with 16 mismatch samples of detect and 30 of the offset
-bench at tt. The worst value over the corners is given, with where it fell.
+datasheet-runs` in that clone afterwards, and the records on the model (doc/model_square_law.rst,
+doc/detection_probability.rst) from that run's folders. The commits after it change documents only; CI was not run
+again on them. The LNA and the bias block are simulated from their schematics and the core (squarer, integrator
+and comparator) from its extracted layout: Magic's capacitance-only extraction with each device's fingers merged
+(make extract), 88 transistors, 16 MIM capacitors, 27 resistor pieces and 742 wiring capacitors. The sequencer
+runs through d_cosim at the five corners (tt 1.2 V 27 C, ss_cold 1.08 V -10 C, ss_hot 1.08 V 85 C, ff_cold 1.32 V
+-10 C, ff_hot 1.32 V 85 C), with 16 mismatch samples of detect and 30 of the offset bench at tt. The worst value
+over the corners is given, with where it fell.
 
 | Figure | Specification or budget | Result | Where |
 |---|---|---|---|
 | Detection errors, 8 echo frames of 10 mV then 8 silent frames | 0 | 0 at every corner and in 16 mismatch samples | all |
-| Least margin of vint over the threshold with a 10 mV echo | at least 7.5 mV (3 sigma of the budgeted noise) | missed, 6.75 mV (24.7 mV at tt) | ss_hot |
-| Square-law error, 3 to 30 mV, slope-2 fit | at most 1.5 dB | 1.14 dB (0.33 dB at tt) | ss_cold |
-| Integrated output at 10 mV, vint - vrst | within 3 dB of tt | missed, 21.8 to 58.1 mV (39.7 mV at tt) | ss_hot |
-| Integrated output at 30 mV, vint - vrst | within 3 dB of tt | missed, 172 to 497 mV (338 mV at tt) | ss_hot |
-| Gating leak, echo 3 ns outside the window, after a zero frame | below 10% | 5.7% (4.0% at tt) | ss_hot |
-| Zero frame after a 30 mV echo, vint - vrst | within 3 mV | -1.41 mV (-0.92 mV at tt) | ff_cold |
+| Detection errors, 10 mV echoes centred 2.75, 4.0, 5.0 and 5.25 ns after tx in the 2 to 6 ns gate, and 3.0 ns in the 2 to 4 ns gate, each group followed by a silent frame | 0 | 0 at every corner; the least echo 0.94 of the largest (ff_cold, ff_hot) | all |
+| Least margin of vint over the threshold with a 10 mV echo | at least 7.5 mV (3 sigma of the budgeted noise) | missed, 6.22 mV (23.7 mV at tt) | ss_hot |
+| Square-law error, 3 to 30 mV, slope-2 fit | at most 1.5 dB | 0.66 dB (0.30 dB at tt) | ss_cold |
+| Integrated output at 10 mV, vint - vrst | within 3 dB of tt | missed, 21.2 to 56.7 mV (38.7 mV at tt) | ss_hot |
+| Integrated output at 30 mV, vint - vrst | within 3 dB of tt | missed, 179 to 491 mV (335 mV at tt) | ss_hot |
+| Gating leak, echo 3 ns outside the window, after a zero frame | below 10% | 4.6% (3.8% at tt) | ff_hot |
+| Zero frame after a 30 mV echo, vint - vrst | within 3 mV | -1.35 mV (-0.88 mV at tt) | ff_cold |
 | 10 mV echo after a 100 mV one, and the silent frame after it | 0 errors | 0 errors | all |
 | Detection with 20 mV peak to peak of 100 MHz ripple on vdd, 5 echo and 5 silent frames | 0 errors | missed, 2 of 5 echoes; 0 at the other corners | ss_hot |
 | S11, 3.1 to 4.8 GHz | at most -9 dB | -14.0 dB | ss_cold |
 | Gain, LNA input to squarer input | 12 to 17 dB | 12.9 to 16.0 dB | ss_hot, ff_cold |
 | Noise figure at 4 GHz (stretch) | at most 4.5 dB | 3.94 dB | ss_hot |
-| Supply power, gate open | at most 20 mW at tt | 9.15 mW | tt |
+| Supply power, gate open | at most 20 mW at tt | 9.16 mW | tt |
 | Bias settling, ramps and zero-current start | at most 5 us | 0.68 us | ss_cold |
 | Bias loop gain, largest over frequency, both multipliers | at most 0.8 | 0.35 | ss_cold |
-| Auto-zero loop phase margin | at least 60 deg | 70.5 deg | ff_hot |
-| Integrated-output noise, window and frozen at the end of auto-zero, estimate from .noise | at most 2.5 mV (threshold budget) | missed, 3.09 to 5.04 mV | ff_hot |
-| Least detect margin over the largest noise | at least 3 | missed, 1.34 | ss_hot, ff_hot |
-| Comparator offset, untrimmed, 30 mismatch samples at tt | at most 1.5 mV sigma (budget) | 1.14 mV sigma | tt |
+| Auto-zero loop phase margin | at least 60 deg | 78.9 deg | ff_hot |
+| Integrated-output noise, window (4.4 ns) and frozen at the end of auto-zero, estimate from .noise | at most 2.5 mV (threshold budget) | missed, 3.19 to 5.25 mV | ff_hot |
+| Least detect margin over the largest noise | at least 3 | missed, 1.19 | ss_hot, ff_hot |
+| Comparator offset, untrimmed, 30 mismatch samples at tt | at most 1.5 mV sigma (budget) | 1.09 mV sigma | tt |
 | Comparator kickback, and decision at 1 mV overdrive | at most 1 mV, 3 ns | 0.94 mV (ff_cold), 1.88 ns (ss_cold) | |
-| Silent-frame pedestal, vint - vrst | within 3 mV (budget) | +0.61 mV | ff_hot |
-| Pedestal spread over 16 mismatch samples | at most 1.5 mV sigma (budget) | 0.35 mV | tt |
-| Model against transistors at 20 mV | at most 1 dB | 0.11 dB | ss_hot |
-| Square law on the model, 1.5 to 30 mV, and over 32 dB from 0.75 mV (stretch) | at most 1.5 dB | 1.06 dB, 1.10 dB | ss_cold |
-| Core alone, square-law error at tt's LNA levels (signoff/rx_core.toml) | at most 1.5 dB | missed, 1.51 dB (0.32 dB at tt) | ss_cold |
+| Silent-frame pedestal, vint - vrst | within 3 mV (budget) | +0.73 mV | ff_hot |
+| Pedestal spread over 16 mismatch samples | at most 1.5 mV sigma (budget) | 0.73 mV | tt |
+| Model against transistors at 20 mV | at most 1 dB | 0.15 dB | ss_hot |
+| Square law on the model, 1.5 to 30 mV, and over 32 dB from 0.75 mV (stretch) | at most 1.5 dB | 0.60 dB, 0.62 dB | ss_cold |
+| Core alone, square-law error at tt's LNA levels (signoff/rx_core.toml) | at most 1.5 dB | 0.87 dB (0.28 dB at tt) | ss_cold |
 | rx_core DRC (the kit's KLayout deck), LVS, and the layout fault | 0, matched, caught | 0, matched, caught | |
 | Planted faults: strobe late, start-up gate grounded, core outputs crossed, integrator sink too short | each caught | all four caught | |
 | Sequencer bench failures, reset unknowns | 0, 0 | 0, 0 | RTL |
@@ -75,7 +76,7 @@ drawn diffusion, not from the net's Metal1.
 
 ## CI cost
 
-`.ci/run` at 6c79aae took 45 min 7 s of wall time for `make check` on 8 cores, and 295.4 CPU-minutes (the shell's
+`.ci/run` at da468e3 took 51 min 16 s of wall time for `make check` on 8 cores, and 320.7 CPU-minutes (the shell's
 `times` over every process that make check ran), over the 240 CPU-minutes that a 2-core machine finishes within CI's
 120 minutes. This stays open in signoff/pending (ci_budget). The table gives each bench's runs, its longest run and
 the minutes of all its runs, from the start and end of each run in that CI run's folders (`make ci-cost`). Up to 16
@@ -83,28 +84,29 @@ runs shared the 8 cores, so these are wall minutes and add up to more than the C
 
 | Bench | Runs | Longest run (min) | Minutes, all runs |
 |---|---|---|---|
-| detect | 21 | 9.0 | 155.2 |
-| squarelaw | 5 | 6.5 | 31.9 |
-| fault integrator_sink_short (the model bench again at each corner, and its build) | 8 | 8.4 | 22.5 |
-| model | 5 | 4.5 | 21.1 |
-| core (signoff/rx_core.toml) | 3 | 7.0 | 20.8 |
-| offset | 35 | 0.8 | 20.0 |
-| gating | 5 | 3.5 | 16.9 |
-| ripple | 5 | 3.5 | 16.8 |
-| overload | 5 | 1.4 | 6.5 |
-| positions (not yet in a CI run: five `signoff sim` runs side by side before it landed) | 5 | 2.3 | 10.8 |
-| flow | 1 | 4.7 | 4.7 |
-| fault startup_gate_grounded | 6 | 0.9 | 2.5 |
-| startup | 5 | 0.4 | 1.6 |
+| detect | 21 | 9.7 | 170.3 |
+| squarelaw | 5 | 7.3 | 34.1 |
+| fault integrator_sink_short (the model bench again at each corner, and its build) | 8 | 10.4 | 27.1 |
+| core (signoff/rx_core.toml) | 3 | 7.4 | 21.7 |
+| model | 5 | 4.0 | 19.3 |
+| positions | 5 | 3.9 | 19.1 |
+| ripple | 5 | 3.9 | 18.9 |
+| offset | 35 | 0.6 | 16.4 |
+| gating | 5 | 3.2 | 16.1 |
+| overload | 5 | 1.8 | 8.2 |
+| flow | 1 | 5.5 | 5.5 |
+| fault startup_gate_grounded | 6 | 0.6 | 1.6 |
+| startup | 5 | 0.3 | 1.5 |
 | drc (rx_core) | 1 | 1.3 | 1.3 |
-| noise | 5 | 0.3 | 1.2 |
-| fault strobe_late | 2 | 0.3 | 0.7 |
-| power | 1 | 0.6 | 0.6 |
-| sequencer, frontend, loops, bias, LVS and pex, fault core_outputs_crossed | | | 1.5 |
-| total | | | 325.9 |
+| noise | 5 | 0.2 | 1.1 |
+| power | 1 | 0.7 | 0.7 |
+| fault strobe_late | 2 | 0.3 | 0.5 |
+| sequencer, frontend, loops, bias, cell netlists, fault core_outputs_crossed | | | 1.5 |
+| total | | | 364.7 |
 
 Run alone, one at a time, detect takes 3.9 minutes at tt and squarelaw 3.8 (design notes, CI time), so most of
-the difference between these wall minutes and a run's own time is the sharing of the cores.
+the difference between these wall minutes and a run's own time is the sharing of the cores. A positions run took
+2.1 to 2.3 minutes with four others beside it and nothing else running.
 
 ## Use
 
